@@ -1,0 +1,54 @@
+PYTHON ?= python3
+BUILD := build
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc
+
+.PHONY: all logic generated column test unit signoff clean
+
+all: logic generated
+
+# GENERATED NETLISTS AND STIMULI
+# Both are committed; the unit tests check that they match their generators.
+generated: spice/cf_array.sp $(STIMULI)
+
+spice/cf_array.sp: spice/cf_array.py
+	$(PYTHON) spice/cf_array.py $@
+
+benches/%_stimulus.inc: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $* $@
+
+# LOGIC
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC_PORTS := clk rst_n eval test we waddr[3:0] wdata act0 wl[15:0] pre_n wen din rst rstb \
+	sel[3:0] selb[3:0] testb inj tdone
+
+logic: $(BUILD)/logic/column_ctrl.sp
+
+$(BUILD)/logic/column_ctrl.sp: rtl/column_ctrl.sv rtl/synth.tcl rtl/netlist_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)/logic
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -c rtl/synth.tcl
+	$(PYTHON) rtl/netlist_spice.py $(BUILD)/logic/column_ctrl.v $(STDCELL_SPICE) --ports "$(LOGIC_PORTS)" -o $@
+
+.PHONY: rtl-test
+rtl-test:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/column_ctrl_tb.vvp tests/rtl/column_ctrl_tb.sv rtl/column_ctrl.sv
+	vvp -n $(BUILD)/logic/column_ctrl_tb.vvp
+
+# CHECKS
+unit: all rtl-test
+	$(PYTHON) -m pytest -q tests
+
+column: all
+	signoff sim signoff/column.toml column --corner tt
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import random
+from pathlib import Path
+
+# TIMING (seconds)
+EVAL_PERIOD = 10e-6
+EVAL_HIGH = 8e-6
+ACT_DELAY = 0.5e-6        # t0, after EVAL rises
+HOLD_LEAD = 0.1e-6        # the ADC holds this long before EVAL falls
+ACT_RELEASE = 0.5e-6      # ACT falls this long after EVAL falls
+SETTLE_AFTER = 2e-6       # settling is judged this long after t0
+CLK_PERIOD = 1e-6
+SETUP = 50e-9             # bench inputs lead the rising clock edge
+EDGE = 1e-9
+RAMP = 2e-6               # supply ramp from zero
+LOGIC_RESET = 4e-6        # RST_N released
+ROWS = 16
+SEED = 20261225
+
+BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST"]
+ACT_LINES = [f"ACT{row}" for row in range(ROWS)]
+
+
+@dataclasses.dataclass
+class Evaluation:
+    start: float
+    rows: tuple
+    expected: int
+    kind: str
+    act_release: float = ACT_RELEASE
+    node: str = "hold"
+
+    @property
+    def t0(self):
+        return self.start + ACT_DELAY
+
+    @property
+    def hold(self):
+        return self.start + EVAL_HIGH - HOLD_LEAD
+
+    @property
+    def settle(self):
+        return self.t0 + SETTLE_AFTER
+
+    @property
+    def read(self):
+        """A moment after the hold, with ACT still high, where the held value is read."""
+        return self.start + EVAL_HIGH + 0.15e-6
+
+
+class Timeline:
+    """Logic levels of the bench's sources, as changes in time."""
+
+    def __init__(self, names):
+        self.changes = {name: [(0.0, 0)] for name in names}
+        self.end = 0.0
+
+    def set(self, name, time, level):
+        time = round(time, 12)
+        changes = self.changes[name]
+        if time < changes[-1][0]:
+            raise ValueError(f"{name}: change at {time} comes before {changes[-1][0]}")
+        if changes[-1][1] != level:
+            changes.append((time, level))
+        self.end = max(self.end, time)
+
+    def level(self, name):
+        return self.changes[name][-1][1]
+
+    def pwl(self, name):
+        points = [(0.0, self.changes[name][0][1])]
+        for time, level in self.changes[name][1:]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+        return " ".join(f"{time * 1e6:.6g}u {{vdd*{level}}}" for time, level in points)
+
+
+class Sequence:
+    """Writes through the control logic and evaluations, in the order in which they happen."""
+
+    def __init__(self, start):
+        self.timeline = Timeline(BENCH_INPUTS + ACT_LINES + ["SAMPLE"])
+        self.now = start
+        self.evaluations = []
+        self.writes = []
+
+    def power_up(self):
+        self.timeline.set("RST_N", LOGIC_RESET, 1)
+
+    def write(self, rows_and_values):
+        """One row a clock while EVAL is low. The logic takes its inputs on the rising edge 50 ns after they move."""
+        line, time = self.timeline, self.now
+        for row, value in rows_and_values + [(None, None)]:
+            line.set("WE", time, int(row is not None))
+            if row is not None:
+                for bit in range(4):
+                    line.set(f"WADDR{bit}", time, (row >> bit) & 1)
+                line.set("WDATA", time, value)
+                self.writes.append((time + SETUP, row, value))
+            line.set("CLK", time + SETUP, 1)
+            line.set("CLK", time + SETUP + CLK_PERIOD / 2, 0)
+            time += CLK_PERIOD
+        self.now = time - CLK_PERIOD + SETUP + CLK_PERIOD / 2
+
+    def evaluate(self, rows, expected, kind, act_release=ACT_RELEASE):
+        """One evaluation cycle, from EVAL rising to the end of its reset phase."""
+        line, start = self.timeline, self.now
+        evaluation = Evaluation(start, tuple(sorted(rows)), expected, kind, act_release)
+        line.set("EVAL", start, 1)
+        line.set("SAMPLE", evaluation.t0, 1)
+        for row in rows:
+            line.set(f"ACT{row}", evaluation.t0, 1)
+        line.set("SAMPLE", evaluation.hold, 0)
+        line.set("EVAL", start + EVAL_HIGH, 0)
+        for row in rows:
+            line.set(f"ACT{row}", start + EVAL_HIGH + act_release, 0)
+        self.evaluations.append(evaluation)
+        self.now = start + EVAL_PERIOD
+        return evaluation
+
+    def idle(self, seconds):
+        self.now += seconds
+
+    def set_test(self, level):
+        self.timeline.set("TEST", self.now, level)
+
+
+def weight_pattern():
+    """The written pattern: every row is written at least once each way across the bench."""
+    draw = random.Random(SEED)
+    pattern = [draw.randint(0, 1) for _ in range(ROWS)]
+    pattern[0], pattern[1] = 1, 0
+    return pattern
+
+
+def power_up_states():
+    """The state each cell is nudged towards while the supply ramps, as mismatch would do on silicon."""
+    draw = random.Random(SEED + 2)
+    return [draw.randint(0, 1) for _ in range(ROWS)]
+
+
+def count_order():
+    draw = random.Random(SEED + 1)
+    order = list(range(ROWS))
+    draw.shuffle(order)
+    return order
+
+
+def column_sequence():
+    """Supply ramp, pattern write, one-hot read back, all ones, counts 0 to 16, one early ACT release."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    pattern = weight_pattern()
+    sequence.write(list(enumerate(pattern)))
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    for row in range(ROWS):
+        sequence.evaluate([row], pattern[row], "readback")
+    sequence.write([(row, 1) for row in range(ROWS)])
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    order = count_order()
+    for count in range(ROWS + 1):
+        sequence.evaluate(order[:count], count, "count")
+    sequence.evaluate(order, ROWS, "act_early", act_release=0.2e-6)
+    return sequence
+
+
+def mismatch_sequence():
+    """Weights from initial conditions, no logic: counts 0, 8 and 16."""
+    sequence = Sequence(start=3e-6)
+    order = count_order()
+    for count in (0, 8, 16):
+        sequence.evaluate(order[:count], count, "count")
+    return sequence
+
+
+def testmode_sequence():
+    """Normal-mode counts 0 to 16 from initial conditions, then the tester's thermometer code read at TPIN."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    order = list(range(ROWS))
+    for count in range(ROWS + 1):
+        sequence.evaluate(order[:count], count, "count")
+    sequence.set_test(1)
+    sequence.write([(row, 0) for row in range(ROWS)])
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    for count in range(ROWS + 1):
+        evaluation = sequence.evaluate(order, count, "test")
+        evaluation.node = "tpin"
+        if count < ROWS:
+            # the next row is written in this reset phase, after ACT has fallen
+            sequence.now = evaluation.start + EVAL_HIGH + ACT_RELEASE
+            sequence.write([(count, 1)])
+            sequence.now = evaluation.start + EVAL_PERIOD
+    sequence.set_test(0)
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    sequence.evaluate(order, ROWS, "recovery")
+    return sequence
+
+
+SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode": testmode_sequence}
+LOGIC = {"column": True, "mismatch": False, "testmode": True}
+
+
+def sources(name):
+    """The deck lines that drive the bench's inputs through kit buffers."""
+    sequence = SEQUENCES[name]()
+    line = sequence.timeline
+    lines = [f"* generated by benches/stimulus.py {name}; edit the generator, not this file", ""]
+    inputs = (BENCH_INPUTS if LOGIC[name] else ["EVAL"]) + ACT_LINES + ["SAMPLE"]
+    for signal in inputs:
+        supply = "VACT" if signal in ACT_LINES else "VBENCH"
+        lines.append(f"v_{signal.lower()} {signal}_SRC 0 pwl({line.pwl(signal)})")
+        lines.append(f"xbuf_{signal.lower()} {signal} {signal}_SRC {supply} 0 sg13g2_buf_1")
+    lines.append("xinv_sample SAMPLE_N SAMPLE VBENCH 0 sg13g2_inv_1")
+    if name == "column":
+        # 0.2 V on one side at t = 0, with every supply still at zero, decides how the cell powers up.
+        nudges = [f"v(xdut.xrow{row}.{'q' if state else 'qb'})=0.2" for row, state in enumerate(power_up_states())]
+        lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, ROWS, 4)]
+    if not LOGIC[name]:
+        lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
+    sweep = [evaluation for evaluation in sequence.evaluations if evaluation.kind == "count"]
+    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u")
+    lines.append(f".param power_from={sweep[0].start * 1e6:.6g}u power_to={(sweep[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="writes a bench's stimulus")
+    parser.add_argument("bench", choices=sorted(SEQUENCES))
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args()
+    arguments.output.write_text(sources(arguments.bench))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,44 @@
+Tansum column in test mode: tester thermometer code at TPIN against normal-mode counts
+.include ../spice/cim_column.sp
+.include ../spice/core.sp
+.include ../build/logic/column_ctrl.sp
+.include adc_load.sp
+.include testmode_stimulus.inc
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vbench VBENCH 0 {vdd}
+vact VACT 0 {vdd}
+ibias VDD IBIAS 250n
+vcm VCM_SRC 0 0.75
+xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
+
+* COLUMN
+xdut VDD 0 IBIAS VCM CLK EVAL
++ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
++ RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST VOUT TPIN TDONE cim_column
+
+* The normal-mode counts run on weights from initial conditions; the tester then writes its own.
+.ic v(xdut.xrow0.q)={vdd} v(xdut.xrow0.qb)=0 v(xdut.xrow1.q)={vdd} v(xdut.xrow1.qb)=0 v(xdut.xrow2.q)={vdd} v(xdut.xrow2.qb)=0
+.ic v(xdut.xrow3.q)={vdd} v(xdut.xrow3.qb)=0 v(xdut.xrow4.q)={vdd} v(xdut.xrow4.qb)=0 v(xdut.xrow5.q)={vdd} v(xdut.xrow5.qb)=0
+.ic v(xdut.xrow6.q)={vdd} v(xdut.xrow6.qb)=0 v(xdut.xrow7.q)={vdd} v(xdut.xrow7.qb)=0 v(xdut.xrow8.q)={vdd} v(xdut.xrow8.qb)=0
+.ic v(xdut.xrow9.q)={vdd} v(xdut.xrow9.qb)=0 v(xdut.xrow10.q)={vdd} v(xdut.xrow10.qb)=0 v(xdut.xrow11.q)={vdd} v(xdut.xrow11.qb)=0
+.ic v(xdut.xrow12.q)={vdd} v(xdut.xrow12.qb)=0 v(xdut.xrow13.q)={vdd} v(xdut.xrow13.qb)=0 v(xdut.xrow14.q)={vdd} v(xdut.xrow14.qb)=0
+.ic v(xdut.xrow15.q)={vdd} v(xdut.xrow15.qb)=0
+
+* LOADS
+xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
+xpin TPIN 0 cap_cmim w=36.5u l=36.5u
+
+.tran 5n {tstop}
+
+.control
+set num_threads=1
+save v(hold) v(tpin)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.dat v(hold) v(tpin)
+quit
+.endc
+.end

@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import figures  # noqa: E402
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+LSB = VDD / 48
+
+
+# WAVEFORM FILES
+
+def test_reads_named_columns():
+    columns = measure.read_wrdata(CASES / "wrdata_short.dat")
+    assert list(columns) == ["time", "v(hold)", "v(vout)"]
+    assert columns["v(vout)"] == [0.75, 0.6, 0.5]
+
+
+@pytest.mark.parametrize("name", ["wrdata_cut_row.dat", "wrdata_nan.dat", "wrdata_error.dat",
+                                  "wrdata_time_backwards.dat", "no_such_file.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_interpolates_between_rows():
+    columns = measure.read_wrdata(CASES / "wrdata_short.dat")
+    assert measure.value_at(columns, "v(vout)", 1.5e-6) == pytest.approx(0.55)
+    assert measure.value_at(columns, "v(hold)", 0.25e-6) == pytest.approx(0.7375)
+
+
+def test_outside_the_run_or_unknown_vector_fails():
+    columns = measure.read_wrdata(CASES / "wrdata_short.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(columns, "v(vout)", 2.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(columns, "v(tpin)", 1e-6)
+
+
+# TRANSFER FIGURES
+
+def ideal(counts, step=LSB, zero=0.75):
+    return [zero - step * count for count in counts]
+
+
+def test_step_is_positive_for_a_falling_output():
+    counts = list(range(17))
+    assert measure.step_per_count(counts, ideal(counts)) == pytest.approx(0.025)
+    assert measure.step_per_count(counts, ideal(counts, step=-LSB)) == pytest.approx(-0.025)
+
+
+def test_inl_of_a_single_bent_point():
+    counts = list(range(17))
+    volts = ideal(counts)
+    volts[8] -= 0.5 * LSB
+    # the best-fit line moves by 1/17 of the bend at that count, and the slope does not change
+    assert measure.inl(counts, volts) == pytest.approx(0.5 * 16 / 17, rel=1e-6)
+    assert measure.inl(counts, ideal(counts)) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_needs_two_counts():
+    with pytest.raises(measure.MeasureError):
+        measure.inl([3, 3], [0.5, 0.6])
+
+
+def test_count_misses_use_half_a_step():
+    counts = list(range(17))
+    volts = ideal(counts)
+    volts[5] -= 0.6 * LSB
+    volts[9] += 0.4 * LSB
+    assert measure.count_misses(counts, volts, LSB) == [5]
+    volts[12] += 0.6 * LSB
+    assert measure.count_misses(counts, volts, LSB) == [5, 12]
+
+
+def test_count_misses_need_count_zero():
+    with pytest.raises(measure.MeasureError):
+        measure.count_misses([1, 2], [0.7, 0.68], LSB)
+
+
+def test_decode_rounds_to_the_nearest_count():
+    assert measure.decode(0.75 - 3.4 * LSB, 0.75, LSB) == 3
+    assert measure.decode(0.75 - 3.6 * LSB, 0.75, LSB) == 4
+    assert measure.decode(0.75 + LSB, 0.75, LSB) == -1
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.7, 0.5], [0.5, -0.7, 0.2], [-0.7, 0.5, 0.2]])
+def test_worst_keeps_the_sign_in_any_order(values):
+    assert measure.worst(values) == -0.7
+
+
+def test_figure_refuses_a_non_number():
+    with pytest.raises(measure.MeasureError):
+        measure.figure("lsb_mv", float("nan"))
+
+
+# BENCH FIGURES FROM SYNTHETIC WAVEFORMS
+
+def waveform(evaluations, hold, vout=None, tpin=None, vcm=0.75):
+    """A piecewise-constant record that holds each evaluation's levels around its sampling moments."""
+    columns = {"time": [], "v(hold)": [], "v(vout)": [], "v(tpin)": [], "v(vcm)": []}
+    for evaluation in evaluations:
+        level = hold(evaluation)
+        settle = vout(evaluation) if vout else level
+        pin = tpin(evaluation) if tpin else level
+        for time, out in ((evaluation.start, level), (evaluation.settle, settle), (evaluation.hold, level),
+                          (evaluation.read, level)):
+            columns["time"].append(time)
+            columns["v(hold)"].append(level)
+            columns["v(vout)"].append(out)
+            columns["v(tpin)"].append(pin)
+            columns["v(vcm)"].append(vcm)
+    return columns
+
+
+def values(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_column_figures_of_an_ideal_column():
+    sequence = stimulus.column_sequence()
+    pattern = stimulus.weight_pattern()
+    columns = waveform(sequence.evaluations, lambda evaluation: 0.75 - LSB * evaluation.expected)
+    found = values(figures.column(columns, VDD, sequence.evaluations))
+    assert found["count_errors"] == 0
+    assert found["weight_errors"] == 0
+    assert found["lsb_mv"] == pytest.approx(25.0)
+    assert found["inl_schematic_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["settle_mv"] == pytest.approx(0, abs=1e-9)
+    assert found["act_early_shift_mv"] == pytest.approx(0, abs=1e-9)
+    assert sum(pattern) not in (0, 16)
+
+
+def test_column_figures_catch_a_lost_weight_and_slow_settling():
+    sequence = stimulus.column_sequence()
+    lost = next(evaluation for evaluation in sequence.evaluations if evaluation.kind == "readback" and evaluation.expected == 1)
+
+    def level(evaluation):
+        return 0.75 - LSB * (0 if evaluation is lost else evaluation.expected)
+
+    def late(evaluation):
+        return level(evaluation) + (0.003 if evaluation.expected == 16 else 0.0)
+
+    columns = waveform(sequence.evaluations, level, vout=late)
+    found = values(figures.column(columns, VDD, sequence.evaluations))
+    assert found["weight_errors"] == 1
+    assert found["settle_mv"] == pytest.approx(3.0)
+    assert found["count_errors"] == 0
+
+
+def test_column_figures_catch_a_halved_gain():
+    sequence = stimulus.column_sequence()
+    columns = waveform(sequence.evaluations, lambda evaluation: 0.75 - 0.5 * LSB * evaluation.expected)
+    found = values(figures.column(columns, VDD, sequence.evaluations))
+    assert found["lsb_mv"] == pytest.approx(12.5)
+    assert found["count_errors"] >= 15
+
+
+def test_mismatch_offset_is_signed():
+    sequence = stimulus.mismatch_sequence()
+    columns = waveform(sequence.evaluations, lambda evaluation: 0.746 - 1.02 * LSB * evaluation.expected)
+    found = values(figures.mismatch(columns, VDD, sequence.evaluations))
+    assert found["offset_mv"] == pytest.approx(-4.0)
+    assert found["gain_error_pct"] == pytest.approx(2.0)
+    assert found["inl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [{3: 0.3, 11: -0.45}, {3: 0.45, 11: -0.3}])
+def test_testmode_takes_the_worst_count_either_way(errors):
+    sequence = stimulus.testmode_sequence()
+
+    def pin(evaluation):
+        return 0.75 - LSB * (evaluation.expected + errors.get(evaluation.expected, 0.0))
+
+    columns = waveform(sequence.evaluations, lambda evaluation: 0.75 - LSB * evaluation.expected, tpin=pin)
+    found = values(figures.testmode(columns, VDD, sequence.evaluations))
+    assert found["error_lsb"] == pytest.approx(0.45)
+    # the pin reads low when the count reads high
+    assert found["error_signed_lsb"] == pytest.approx(-0.45 if errors[3] > 0.4 else 0.45)
+    assert found["recovery_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert figures.main(["column"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["column"]) == 1
+    assert figures.main(["nobench"]) == 2
+
+
+# STIMULUS
+
+def test_evaluation_timing_follows_the_hold_order():
+    for evaluation in stimulus.column_sequence().evaluations:
+        assert evaluation.t0 - evaluation.start == pytest.approx(0.5e-6)
+        assert evaluation.start + 8e-6 - evaluation.hold == pytest.approx(0.1e-6)
+        assert evaluation.hold < evaluation.start + 8e-6 < evaluation.read < evaluation.start + 8e-6 + evaluation.act_release
+

@@ -1,0 +1,36 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stimulus  # noqa: E402
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_stimuli_match_their_generator():
+    for bench in stimulus.SEQUENCES:
+        assert (ROOT / "benches" / f"{bench}_stimulus.inc").read_text() == stimulus.sources(bench)
+
+
+def test_committed_feedback_array_matches_its_generator():
+    generator = load(ROOT / "spice" / "cf_array.py")
+    assert (ROOT / "spice" / "cf_array.sp").read_text() == generator.netlist()
+
+
+def test_feedback_array_has_48_units_on_the_column():
+    text = (ROOT / "spice" / "cf_array.sp").read_text()
+    units = [line for line in text.split("\n") if line.startswith("X") and " COL OUT cap_cmim" in line]
+    assert len(units) == 48
+
+
+def test_pattern_flips_cells_both_ways_from_power_up():
+    flips = {(before, after) for before, after in zip(stimulus.power_up_states(), stimulus.weight_pattern()) if before != after}
+    assert flips == {(0, 1), (1, 0)}
