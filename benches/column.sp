@@ -22,7 +22,7 @@ xdut VDD 0 IBIAS VCM CLK EVAL
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 xpin TPIN 0 cap_cmim w=36.5u l=36.5u
 
-.tran 5n {tstop}
+.tran 50n {tstop}
 .meas tran ivdd avg i(vdd) from={power_from} to={power_to}
 .meas tran iact avg i(vact) from={power_from} to={power_to}
 .meas tran power_uw param='-(ivdd+iact)*vdd*1e6'

@@ -1,4 +1,5 @@
 Tansum charge amplifier loop gain, ADC load, pin load and reset phase
+.include adc_load.sp
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -65,9 +66,7 @@ XCWCOL col vss cparasitic c=60f
 
 * OUTPUT LOAD
 XCWOUT out vss cparasitic c=20f
-XADCN out sample adc vss sg13_lv_nmos w=1u l=0.13u
-XADCP out sampleb adc vdd sg13_lv_pmos w=2u l=0.13u
-XCADC adc vss cap_cmim w=25.8u l=25.8u                      $ 1 pF
+XADC out adc sample sampleb vdd vss adc_load
 XMUX out vcm vrz nb test sel0 seloff seloff seloff selb0 seloffb seloffb seloffb tpin vdd vss test_mux
 XCPIN tpin vss cap_cmim w=36.5u l=36.5u                     $ 2 pF
 Rtester tpin 0 1G                                           $ keeps TPIN defined while the mux is off

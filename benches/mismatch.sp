@@ -45,7 +45,7 @@ xwire_vout VOUT 0 cparasitic c=20f
 * LOADS
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 
-.tran 5n {tstop}
+.tran 50n {tstop}
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 Tansum OTA open-loop gain in a DC servo
+.include adc_load.sp
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -27,9 +28,7 @@ Cservo servo 0 1
 Vstim inn servo dc 0 ac 1
 
 * ADC LOAD
-XADCN out sample adc vss sg13_lv_nmos w=1u l=0.13u
-XADCP out sampleb adc vdd sg13_lv_pmos w=2u l=0.13u
-XCADC adc vss cap_cmim w=25.8u l=25.8u                      $ 1 pF
+XADC out adc sample sampleb vdd vss adc_load
 
 .control
 set num_threads=1

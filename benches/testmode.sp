@@ -30,7 +30,7 @@ xdut VDD 0 IBIAS VCM CLK EVAL
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 xpin TPIN 0 cap_cmim w=36.5u l=36.5u
 
-.tran 5n {tstop}
+.tran 50n {tstop}
 
 .control
 set num_threads=1

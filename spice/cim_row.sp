@@ -5,7 +5,7 @@ XPUQ q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak pull-up, the access device
 XPDQ q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPUQB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XPDQB qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XAQ BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u $ as wide as the pull-down, the cell is written and never read through the bitlines
+XAQ BL WL q VSS sg13_lv_nmos w=0.3u l=0.13u $ as wide as the pull-down for write margin, the cell still holds with WL high on precharged bitlines
 XAQB BLB WL qb VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * PLATE SWITCH

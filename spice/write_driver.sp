@@ -1,7 +1,7 @@
 .subckt write_driver BL BLB PRE_N WE DIN VDD VSS
 
 * PRECHARGE AND EQUALISER
-XPREBL BL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ restores about 25 fF of bitline in a few ns
+XPREBL BL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ restores about 25 fF of bitline in under 1 ns
 XPREBLB BLB PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEQ BL PRE_N BLB VDD sg13_lv_pmos w=0.3u l=0.13u
 
