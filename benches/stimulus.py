@@ -17,6 +17,7 @@ EDGE = 1e-9
 RAMP = 2e-6               # supply ramp from zero
 LOGIC_RESET = 4e-6        # RST_N released
 ROWS = 16
+NUDGE = 0.3               # volts on one side of a cell at power-up
 SEED = 20261225
 
 BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST"]
@@ -166,8 +167,8 @@ def column_sequence():
 
 
 def mismatch_sequence():
-    """Weights from initial conditions, no logic: counts 0, 8 and 16."""
-    sequence = Sequence(start=3e-6)
+    """Weights from power-up states, no logic: counts 0, 8 and 16."""
+    sequence = Sequence(start=6e-6)
     order = count_order()
     for count in (0, 8, 16):
         sequence.evaluate(order[:count], count, "count")
@@ -175,7 +176,7 @@ def mismatch_sequence():
 
 
 def testmode_sequence():
-    """Normal-mode counts 0 to 16 from initial conditions, then the tester's thermometer code read at TPIN."""
+    """Normal-mode counts 0 to 16 from power-up states, then the tester's thermometer code read at TPIN."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
     order = list(range(ROWS))
@@ -213,12 +214,13 @@ def sources(name):
         lines.append(f"v_{signal.lower()} {signal}_SRC 0 pwl({line.pwl(signal)})")
         lines.append(f"xbuf_{signal.lower()} {signal} {signal}_SRC {supply} 0 sg13g2_buf_1")
     lines.append("xinv_sample SAMPLE_N SAMPLE VBENCH 0 sg13g2_inv_1")
-    if name == "column":
-        # 0.2 V on one side at t = 0, with every supply still at zero, decides how the cell powers up.
-        nudges = [f"v(xdut.xrow{row}.{'q' if state else 'qb'})=0.2" for row, state in enumerate(power_up_states())]
-        lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, ROWS, 4)]
     if not LOGIC[name]:
         lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
+    # A small charge on one side at t = 0, with every supply still at zero, decides how each cell powers up.
+    states = power_up_states() if name == "column" else [1] * ROWS
+    prefix = "xdut." if LOGIC[name] else ""
+    nudges = [f"v({prefix}xrow{row}.{'q' if state else 'qb'})={NUDGE}" for row, state in enumerate(states)]
+    lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, ROWS, 4)]
     sweep = [evaluation for evaluation in sequence.evaluations if evaluation.kind == "count"]
     lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u")
     lines.append(f".param power_from={sweep[0].start * 1e6:.6g}u power_to={(sweep[-1].start + EVAL_PERIOD) * 1e6:.6g}u")

@@ -6,9 +6,9 @@ Tansum column in test mode: tester thermometer code at TPIN against normal-mode 
 .include testmode_stimulus.inc
 
 * SUPPLIES
-vdd VDD 0 {vdd}
-vbench VBENCH 0 {vdd}
-vact VACT 0 {vdd}
+vdd VDD 0 pwl(0 0 2u {vdd})
+vbench VBENCH 0 pwl(0 0 2u {vdd})
+vact VACT 0 pwl(0 0 2u {vdd})
 ibias VDD IBIAS 250n
 vcm VCM_SRC 0 0.75
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
@@ -18,13 +18,6 @@ xdut VDD 0 IBIAS VCM CLK EVAL
 + ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 + RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST VOUT TPIN TDONE cim_column
 
-* The normal-mode counts run on weights from initial conditions; the tester then writes its own.
-.ic v(xdut.xrow0.q)={vdd} v(xdut.xrow0.qb)=0 v(xdut.xrow1.q)={vdd} v(xdut.xrow1.qb)=0 v(xdut.xrow2.q)={vdd} v(xdut.xrow2.qb)=0
-.ic v(xdut.xrow3.q)={vdd} v(xdut.xrow3.qb)=0 v(xdut.xrow4.q)={vdd} v(xdut.xrow4.qb)=0 v(xdut.xrow5.q)={vdd} v(xdut.xrow5.qb)=0
-.ic v(xdut.xrow6.q)={vdd} v(xdut.xrow6.qb)=0 v(xdut.xrow7.q)={vdd} v(xdut.xrow7.qb)=0 v(xdut.xrow8.q)={vdd} v(xdut.xrow8.qb)=0
-.ic v(xdut.xrow9.q)={vdd} v(xdut.xrow9.qb)=0 v(xdut.xrow10.q)={vdd} v(xdut.xrow10.qb)=0 v(xdut.xrow11.q)={vdd} v(xdut.xrow11.qb)=0
-.ic v(xdut.xrow12.q)={vdd} v(xdut.xrow12.qb)=0 v(xdut.xrow13.q)={vdd} v(xdut.xrow13.qb)=0 v(xdut.xrow14.q)={vdd} v(xdut.xrow14.qb)=0
-.ic v(xdut.xrow15.q)={vdd} v(xdut.xrow15.qb)=0
 
 * LOADS
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load

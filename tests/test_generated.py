@@ -34,3 +34,9 @@ def test_feedback_array_has_48_units_on_the_column():
 def test_pattern_flips_cells_both_ways_from_power_up():
     flips = {(before, after) for before, after in zip(stimulus.power_up_states(), stimulus.weight_pattern()) if before != after}
     assert flips == {(0, 1), (1, 0)}
+
+
+def test_benches_without_logic_drive_both_reset_phases():
+    text = stimulus.sources("mismatch")
+    assert "xbuf_eval EVAL EVAL_SRC" in text
+    assert "xinv_eval EVAL_N EVAL" in text
