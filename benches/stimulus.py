@@ -11,10 +11,11 @@ ACT_DELAY = 0.5e-6        # t0, after EVAL rises
 HOLD_LEAD = 0.1e-6        # the ADC holds this long before EVAL falls
 ACT_RELEASE = 0.5e-6      # ACT falls this long after EVAL falls
 SETTLE_AFTER = 2e-6       # settling is judged this long after t0
+WRITE_AFTER_ACT = 0.2e-6  # the tester's write starts this long after ACT falls
 CLK_PERIOD = 1e-6
 SETUP = 50e-9             # bench inputs lead the rising clock edge
 EDGE = 1e-9
-RAMP = 2e-6               # supply ramp from zero
+RAMP = 0.2e-6             # supply ramp from zero, short enough that the cells' power-up charge has not leaked away
 LOGIC_RESET = 4e-6        # RST_N released
 ROWS = 16
 NUDGE = 0.3               # volts on one side of a cell at power-up
@@ -190,7 +191,7 @@ def testmode_sequence():
         evaluation.node = "tpin"
         if count < ROWS:
             # the next row is written in this reset phase, after ACT has fallen
-            sequence.now = evaluation.start + EVAL_HIGH + ACT_RELEASE
+            sequence.now = evaluation.start + EVAL_HIGH + ACT_RELEASE + WRITE_AFTER_ACT
             sequence.write([(count, 1)])
             sequence.now = evaluation.start + EVAL_PERIOD
     sequence.set_test(0)
@@ -222,7 +223,7 @@ def sources(name):
     nudges = [f"v({prefix}xrow{row}.{'q' if state else 'qb'})={NUDGE}" for row, state in enumerate(states)]
     lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, ROWS, 4)]
     sweep = [evaluation for evaluation in sequence.evaluations if evaluation.kind == "count"]
-    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u")
+    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u")
     lines.append(f".param power_from={sweep[0].start * 1e6:.6g}u power_to={(sweep[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
     return "\n".join(lines) + "\n"
 

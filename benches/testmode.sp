@@ -1,27 +1,6 @@
 Tansum column in test mode: tester thermometer code at TPIN against normal-mode counts
-.include ../spice/cim_column.sp
-.include ../spice/core.sp
-.include ../build/logic/column_ctrl.sp
-.include adc_load.sp
+.include column_fixture.sp
 .include testmode_stimulus.inc
-
-* SUPPLIES
-vdd VDD 0 pwl(0 0 2u {vdd})
-vbench VBENCH 0 pwl(0 0 2u {vdd})
-vact VACT 0 pwl(0 0 2u {vdd})
-ibias VDD IBIAS 250n
-vcm VCM_SRC 0 0.75
-xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
-
-* COLUMN
-xdut VDD 0 IBIAS VCM CLK EVAL
-+ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
-+ RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST VOUT TPIN TDONE cim_column
-
-
-* LOADS
-xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
-xpin TPIN 0 cap_cmim w=36.5u l=36.5u
 
 .tran 50n {tstop}
 
