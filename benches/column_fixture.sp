@@ -7,7 +7,7 @@
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
 vact VACT 0 pwl(0 0 {ramp} {vdd})
-ibias VDD IBIAS 250n
+ibias VDD IBIAS pwl(0 0 {ramp} 250n)
 vcm VCM_SRC 0 0.75
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 
