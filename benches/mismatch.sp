@@ -36,6 +36,7 @@ xinject 0 COL VDD 0 inj_cap
 * Normal mode: TEST low, and the reset switch follows EVAL.
 xcore VCM COL VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL VDD 0 core
 xwire_vout VOUT 0 cparasitic c=20f
+xwire_ibias IBIAS 0 cparasitic c=50f
 
 * LOADS
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load

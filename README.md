@@ -62,4 +62,25 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 
 ## Benches
 
-CPU_PLACEHOLDER
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt, ss_cold,
+ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `signoff/column.toml` use.
+
+| bench | what it runs | CPU at one corner |
+|---|---|---|
+| column | whole column from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 7 to 8 min |
+| testmode | counts 0 to 16 in normal mode, then the tester's thermometer code read at TPIN, then one normal evaluation after TEST falls | 8 to 10 min |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 9 s a seed |
+| ota | open-loop gain in a DC servo with the ADC load, and GBW | 2 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 3 s |
+| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 2 s |
+
+The CPU times are wall times of single-threaded ngspice runs in one whole `signoff run signoff/column.toml` on an
+8-core machine, which took about 16 minutes.
+
+Every bench ramps its supplies and the bias current from zero over 0.2 us. The column bench nudges each cell at
+power-up towards a seeded random state, and the testmode and mismatch benches towards a weight of one, by 0.3 V on
+one side at t = 0. The ADC's sampling switch opens 0.1 us before EVAL falls and ACT falls 0.5 us after EVAL, so the
+held value never sees the release of the reset switch or of the plates. The kit's sg13_lv_nmos and sg13_lv_pmos
+subcircuits compute junction areas and perimeters from w and ng when as and ad are left at zero, so every transistor
+is simulated with its junctions. Long nets carry estimated wire loads (cparasitic) in the rows, the OTA and the top
+level.
