@@ -3,6 +3,10 @@
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
 
+* 1 TOhm from every node to ground. Without it the long transients stop with "timestep too small" at the
+* bias pin on some corners' clock edges.
+.option rshunt=1e12
+
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})

@@ -3,6 +3,10 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 .include adc_load.sp
 .include mismatch_stimulus.inc
 
+* 1 TOhm from every node to ground. Without it the long transients stop with "timestep too small" at the
+* bias pin on some corners' clock edges.
+.option rshunt=1e12
+
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
