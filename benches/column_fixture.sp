@@ -3,9 +3,9 @@
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
 
-* 1 TOhm from every node to ground. Without it the long transients stop with "timestep too small" at the
-* bias pin on some corners' clock edges.
-.option rshunt=1e12
+* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
+* at a quiet bias node on some corners, where the bench's write inputs move.
+.option vntol=1e-5
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

@@ -3,9 +3,9 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 .include adc_load.sp
 .include mismatch_stimulus.inc
 
-* 1 TOhm from every node to ground. Without it the long transients stop with "timestep too small" at the
-* bias pin on some corners' clock edges.
-.option rshunt=1e12
+* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
+* at a quiet bias node on some corners, where the bench's write inputs move.
+.option vntol=1e-5
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
