@@ -4,6 +4,6 @@ With the supplies ramped over 0.2 us, ngspice stopped with "timestep too small" 
 
 Fix: the top level carries the estimated wire load of the shared bias line, 50 fF for about 500 um, and the bench's bias current rises with the supplies as an on-chip reference would. Both failing cases then ran through (`signoff sim signoff/column.toml column --corner fs_cold` and `testmode --corner ff_hot`, schematic).
 
-The whole CI run after that stopped once more at IBIAS, in the testmode bench at fs_cold at 184 us, where the tester's write inputs move. A 1 TOhm shunt from every node to ground (`.option rshunt=1e12`) let that deck through, but the next whole run stopped at VCM in the column bench at tt, 14 us in, again on a write, and at IBIAS in the testmode bench at fs_cold. Raising itl4 to 100, gmin to 1e-10, or trapezoidal integration did not help on these decks.
+The whole CI run after that stopped once more at IBIAS, in the testmode bench at fs_cold at 184 us, where the tester's write inputs move. A 1 TOhm shunt from every node to ground (`.option rshunt=1e12`) let that deck through, but the next whole run stopped at VCM in the column bench at tt, 14 us in, again on a write, and at IBIAS in the testmode bench at fs_cold. Raising itl4 to 100 (testmode deck) or gmin to 1e-10 (column deck) left the failure where it was, and trapezoidal integration only moved the testmode failure to 214 us.
 
 Fix: the three long transient benches set Newton's voltage tolerance to 10 uV (`.option vntol=1e-5`, default 1 uV). Both failing decks then ran through the failing instants (scratch reruns, schematic). The tolerance is far below the 2 mV settling limit and the 25 mV step that the benches judge. abstol = 1e-10 and chgtol = 1e-13 cured them too, but they loosen the current and charge control on nanoampere nodes, so they were not taken.
