@@ -117,7 +117,8 @@ ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `
 The CPU times are wall times of single-threaded ngspice runs in one whole `signoff run signoff/column.toml` on an
 8-core machine, which took about 16 minutes. `.ci/run` on a clean clone took 861 s in all.
 
-Every bench ramps its supplies and the bias current from zero over 0.2 us. The column bench nudges each cell at
+The three transient benches (column, testmode, mismatch) share their supplies (`benches/supplies.sp`) and ramp
+them and the bias current from zero over 0.2 us. The column bench nudges each cell at
 power-up towards a seeded random state, and the testmode and mismatch benches towards a weight of one, by 0.3 V on
 one side at t = 0. The ADC's sampling switch opens 0.1 us before EVAL falls and ACT falls 0.5 us after EVAL, so the
 held value never sees the release of the reset switch or of the plates. The kit's sg13_lv_nmos and sg13_lv_pmos
