@@ -1,6 +1,6 @@
-* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
-* at a quiet bias node on some corners.
-.option vntol=1e-5
+* Newton's voltage tolerance at 10 uV, and 0.1 fF from every node to ground. Without them the long transients
+* stop with "timestep too small" at a quiet bias node on some corners, on write edges and during the ramp.
+.option vntol=1e-5 cshunt=1e-16
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
