@@ -2,7 +2,18 @@
 .include ../spice/core.sp
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
-.include supplies.sp
+
+* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
+* at a quiet bias node on some corners, where the bench's write inputs move.
+.option vntol=1e-5
+
+* SUPPLIES
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
+vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
+vact VACT 0 pwl(0 0 {ramp} {vdd})
+ibias VDD IBIAS pwl(0 0 {ramp} 250n)
+vcm VCM_SRC 0 0.75
+xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 
 * COLUMN
 xdut VDD 0 IBIAS VCM CLK EVAL

@@ -117,15 +117,15 @@ ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `
 The CPU times are wall times of single-threaded ngspice runs in one whole `signoff run signoff/column.toml` on an
 8-core machine, which took about 16 minutes. `.ci/run` on a clean clone took 861 s in all.
 
-The three transient benches (column, testmode, mismatch) share their supplies (`benches/supplies.sp`) and ramp
-them and the bias current from zero over 0.2 us. The column bench nudges each cell at
+The three transient benches (column, testmode, mismatch) ramp their supplies and the bias current from zero over
+0.2 us. The column bench nudges each cell at
 power-up towards a seeded random state, and the testmode and mismatch benches towards a weight of one, by 0.3 V on
 one side at t = 0. The ADC's sampling switch opens 0.1 us before EVAL falls and ACT falls 0.5 us after EVAL, so the
 held value never sees the release of the reset switch or of the plates. The kit's sg13_lv_nmos and sg13_lv_pmos
 subcircuits compute junction areas and perimeters from w and ng when as and ad are left at zero, so every transistor
 is simulated with its junctions. Long nets carry estimated wire loads (cparasitic) in the rows, the OTA and the top
-level. The three long transient benches loosen Newton's voltage tolerance to 10 uV and put 0.1 fF on every node, because
-without them they stopped with "timestep too small" at quiet bias nodes on some corners (see "Time step too small at the bias pin"
+level. The three long transient benches loosen Newton's voltage tolerance to 10 uV, because at the default they stopped
+with "timestep too small" at quiet bias nodes on some corners (see "Time step too small at the bias pin"
 in doc/failures).
 
 In the CI run above, 10 of the 60 mismatch samples at ss_cold and fs_cold reached their operating point at t = 0

@@ -8,6 +8,4 @@ The whole CI run after that stopped once more at IBIAS, in the testmode bench at
 
 Fix: the three long transient benches set Newton's voltage tolerance to 10 uV (`.option vntol=1e-5`, default 1 uV). Both failing decks then ran through the failing instants (scratch reruns, schematic). The tolerance is far below the 2 mV settling limit and the 25 mV step that the benches judge. abstol = 1e-10 and chgtol = 1e-13 cured them too, but they loosen the current and charge control on nanoampere nodes, so they were not taken.
 
-With the supplies moved into one include for the three benches, which reorders the mismatch deck, one mismatch sample at ss_cold stopped at IBIAS 64 ns into the ramp (whole CI run, schematic). Starting the bias current only after the ramp did not help, so the current source is not the cause. A 1 TOhm shunt on every node let it through but moved that sample's offset from 1.58 mV to 2.74 mV, so it was not taken. A 0.5 us ramp let it through too, but it brings back the risk of power-up charge leaking away at ff_hot.
-
-Fix: the benches also put 0.1 fF from every node to ground (`.option cshunt=1e-16`), far below any real node's wiring. The failing sample then ran through with an offset of 1.58 mV, as with the 0.5 us ramp (scratch reruns, schematic).
+This fix is fragile. Moving the supply lines of the mismatch deck into a shared include, which only reorders the netlist, made one mismatch sample at ss_cold stop at IBIAS 64 ns into the ramp (whole CI run, schematic). Starting the bias current after the ramp did not help. A 1 TOhm shunt on every node let that sample through but moved its offset from 1.58 mV to 2.74 mV. 0.1 fF on every node (`.option cshunt=1e-16`) let it through too, but the next whole CI run then stopped during the ramp in the column bench at fs_cold (IBIAS, 48 ns) and the testmode bench at ff_hot (VCM, 36 ns). Both changes were taken back, and the decks stay as in the last whole run that passed. The start-up of the transient benches is an open item.
