@@ -1,7 +1,7 @@
 .include ../spice/cim_column.sp
-.include ../spice/core.sp
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
+.include bias_source.sp
 
 * Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
 * at a quiet bias node on some corners, where the bench's write inputs move.
@@ -11,8 +11,8 @@
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
 vact VACT 0 pwl(0 0 {ramp} {vdd})
-ibias VDD IBIAS pwl(0 0 {ramp} 250n)
-vcm VCM_SRC 0 0.75
+xbias IBIAS VDD VBENCH 0 bias_source
+vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 
 * COLUMN

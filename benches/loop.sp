@@ -29,10 +29,7 @@ XBSAMPLE sample high vdd vss sg13g2_buf_1
 XBSAMPLEB sampleb low vdd vss sg13g2_buf_1
 
 * CORE
-XOTA vcm col amp ibias nb vrz vrz2 vdd vss ota
-XRZB nb test testb vrz vrz2 vdd vss rz_bias
-XCF col out cf_array
-XRESET col out rst rstb vdd vss reset_switch
+xcore vcm col amp out ibias nb vrz test testb rst rstb vdd vss core
 
 * LOOP BREAK
 * The OTA's output pin is the only place the loop passes once in every phase.

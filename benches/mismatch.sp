@@ -1,6 +1,6 @@
 Tansum core and rows under mismatch: counts 0, 8 and 16
-.include ../spice/core.sp
 .include adc_load.sp
+.include bias_source.sp
 .include mismatch_stimulus.inc
 
 * Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
@@ -11,8 +11,8 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
 vact VACT 0 pwl(0 0 {ramp} {vdd})
-ibias VDD IBIAS pwl(0 0 {ramp} 250n)
-vcm VCM_SRC 0 0.75
+xbias IBIAS VDD VBENCH 0 bias_source
+vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 
 * ROWS
@@ -38,7 +38,7 @@ xinject 0 COL VDD 0 inj_cap
 
 * CORE
 * Normal mode: TEST low, and the reset switch follows EVAL.
-xcore VCM COL VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL VDD 0 core
+xcore VCM COL VOUT VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL VDD 0 core
 xwire_vout VOUT 0 cparasitic c=20f
 xwire_ibias IBIAS 0 cparasitic c=50f
 

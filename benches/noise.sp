@@ -23,10 +23,7 @@ XBSAMPLE sample high vdd vss sg13g2_buf_1
 XBSAMPLEB sampleb low vdd vss sg13g2_buf_1
 
 * CORE
-XOTA vcm col out ibias nb vrz vrz2 vdd vss ota
-XRZB nb test testb vrz vrz2 vdd vss rz_bias
-XCF col out cf_array
-XRESET col out rst rstb vdd vss reset_switch
+xcore vcm col out out ibias nb vrz test testb rst rstb vdd vss core
 
 * DC PATH
 * Closes the loop below about 10 Hz, so it sets the operating point and leaves the

@@ -28,7 +28,8 @@ xwrite BL BLB PRE_N WEN DIN VDD VSS write_driver
 xinject INJ COL VDD VSS inj_cap
 
 * CORE
-xcore VCM COL VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD VSS core
+* AMP and VOUT joined by a strap at the core's edge
+xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD VSS core
 
 * TEST MUX
 xmux VOUT VCM VRZ NB TEST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TPIN VDD VSS test_mux

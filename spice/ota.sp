@@ -26,9 +26,4 @@ XCC Z OUT cap_cmim w=16.3u l=16.3u                          $ 0.4 pF, bottom pla
 XMZ1 Z VRZ X X sg13_lv_pmos w=0.8u l=0.5u                   $ alone in test mode, Rz about 9.7/gm2 for the pin load
 XMZ2 Z VRZ2 X X sg13_lv_pmos w=1.2u l=0.5u                  $ with MZ1, Rz about 3.9/gm2 for the ADC load
 
-* WIRING ESTIMATES
-XCWX X VSS cparasitic c=5f
-XCWZ Z VSS cparasitic c=3f
-XCWO OUT VSS cparasitic c=5f
-
 .ends ota
