@@ -38,6 +38,21 @@ rtl-test:
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/column_ctrl_tb.vvp tests/rtl/column_ctrl_tb.sv rtl/column_ctrl.sv
 	vvp -n $(BUILD)/logic/column_ctrl_tb.vvp
 
+# LAYOUT
+.PHONY: layout
+all: layout
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# The committed picture of the layout; remade by hand after a layout change.
+.PHONY: layout-plot
+layout-plot: $(BUILD)/gds/core.gds
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core-layout.png
+
 # CHECKS
 unit: all rtl-test
 	$(PYTHON) -m pytest -q tests

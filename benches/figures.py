@@ -40,7 +40,7 @@ def column(columns, vdd, evaluations):
         figure("count_errors", len(count_misses(counts, volts, lsb))),
         figure("weight_errors", int(weight_errors)),
         figure("lsb_mv", step_per_count(counts, volts) * 1e3),
-        figure("inl_schematic_lsb", inl(counts, volts)),
+        figure("inl_lsb", inl(counts, volts)),
         figure("settle_mv", max(settle) * 1e3),
         figure("zero_v", zero),
         figure("full_scale_v", full),

@@ -145,9 +145,9 @@ let fc_mhz = fc / 1e6
 set pm_reset = $&pm
 set fc_reset = $&fc_mhz
 
-echo "pm_adc_schematic_deg = $pm_adc"
+echo "pm_adc_deg = $pm_adc"
 echo "fc_adc_mhz = $fc_adc"
-echo "pm_pin_schematic_deg = $pm_pin"
+echo "pm_pin_deg = $pm_pin"
 echo "fc_pin_mhz = $fc_pin"
 echo "pm_reset_deg = $pm_reset"
 echo "fc_reset_mhz = $fc_reset"

@@ -11,7 +11,8 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
 vact VACT 0 pwl(0 0 {ramp} {vdd})
-xbias IBIAS VDD VBENCH 0 bias_source
+vref VREF 0 {vdd}
+xbias IBIAS VDD VREF 0 bias_source
 vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 

@@ -7,6 +7,10 @@ ROWS = 6
 COLUMNS = 8
 UNIT = "w=2.0u l=2.0u"
 
+# The drawn wiring between COL and OUT adds about 2.5 units to Cf, so two grid
+# positions are dummies and the step per count stays VDD/48.
+TRIMMED = {(3, 1), (4, 1)}
+
 
 def netlist():
     lines = [
@@ -22,7 +26,7 @@ def netlist():
     dummies = []
     for row in range(ROWS + 2):
         for column in range(COLUMNS + 2):
-            inside = 0 < row <= ROWS and 0 < column <= COLUMNS
+            inside = 0 < row <= ROWS and 0 < column <= COLUMNS and (row, column) not in TRIMMED
             if inside:
                 units.append(f"XCU_{row}_{column} COL OUT cap_cmim {UNIT}")
             else:

@@ -132,7 +132,7 @@ def test_column_figures_of_an_ideal_column():
     assert found["count_errors"] == 0
     assert found["weight_errors"] == 0
     assert found["lsb_mv"] == pytest.approx(25.0)
-    assert found["inl_schematic_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["inl_lsb"] == pytest.approx(0, abs=1e-9)
     assert found["settle_mv"] == pytest.approx(0, abs=1e-9)
     assert found["act_early_shift_mv"] == pytest.approx(0, abs=1e-9)
     assert sum(pattern) not in (0, 16)

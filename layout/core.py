@@ -1,0 +1,430 @@
+import os
+
+import pya
+
+OUTPUT = "build/gds/core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+    "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0),
+}
+TEXT_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, net, x, y):
+    number = TEXT_LAYERS[layer]
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(snap(x) - 0.05, snap(y) - 0.05, snap(x) + 0.05, snap(y) + 0.05))
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
+
+
+def place(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"no PCell {name}: KLAYOUT_PATH must name the kit's klayout folder")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return cell
+
+
+def boxes(cell, layer, x=0.0, y=0.0):
+    found = set()
+    shapes = cell.begin_shapes_rec(index[layer])
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        found.add((round(box.left + x, 3), round(box.bottom + y, 3), round(box.right + x, 3), round(box.top + y, 3)))
+        shapes.next()
+    return sorted(found)
+
+
+# VIAS AND WIRES
+# Every via gets 0.05 um of metal on each side, so no endcap rule needs a direction.
+
+CUTS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
+
+
+def via(cut, x, y):
+    lower, upper = CUTS[cut]
+    square(cut, x, y, 0.19)
+    square(lower, x, y, 0.29)
+    square(upper, x, y, 0.29)
+
+
+def stack(x, y, first, last):
+    order = ["via1", "via2", "via3", "via4"]
+    cuts = order[order.index(first):order.index(last) + 1]
+    for cut in cuts:
+        via(cut, x, y)
+    for cut in cuts[1:]:
+        rect(CUTS[cut][0], x - 0.145, y - 0.3, x + 0.145, y + 0.3)  # minimum area of the landing in between
+
+
+def hwire(layer, y, x1, x2, width=0.29):
+    rect(layer, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=0.29):
+    rect(layer, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
+
+
+def riser(x, ys, m4=None):
+    """Metal3 at x through Metal2 tracks at ys, optionally up to a Metal4 line at m4."""
+    points = list(ys) + ([m4] if m4 is not None else [])
+    vwire("m3", x, min(points), max(points), 0.3)
+    for y in ys:
+        via("via2", x, y)
+    if m4 is not None:
+        via("via3", x, m4)
+
+
+# TRANSISTORS
+# A device is one PCell. Each source or drain strip goes up or down in Metal1 to a Metal2
+# track of its net, or straight to a tap bar ("tap"). A gate group is joined by a poly bar
+# beyond the channel ends, contacted over a strip that leaves the other way.
+
+
+class Mos:
+    def __init__(self, kind, x, y, w, l, ng, strips, routes, gates):
+        cell = place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
+        metal = boxes(cell, "m1", x, y)
+        self.strip_x = sorted({round((b[0] + b[2]) / 2, 3) for b in metal})
+        self.m1_top = max(b[3] for b in metal)
+        self.m1_bottom = min(b[1] for b in metal)
+        poly = boxes(cell, "poly", x, y)
+        fingers = []
+        for b in poly:
+            if not fingers or b[0] > fingers[-1][2] - 1e-6:
+                fingers.append(b)
+        assert len(self.strip_x) == ng + 1 and len(fingers) == ng, (kind, w, l, ng)
+        self.x, self.y = x, y
+        self.right = max(b[2] for b in boxes(cell, "activ", x, y))
+        self.tracks = {}
+
+        top_y = max(f[3] for f in fingers)
+        bottom_y = min(f[1] for f in fingers)
+        gate_top = gate_bottom = None
+        for net, members, side, contacts, lift in gates:
+            if side == "t":
+                cy = max(top_y + 0.07, self.m1_top + 0.25) + 0.08 + lift
+                gate_top = cy if gate_top is None else max(gate_top, cy)
+            else:
+                cy = min(bottom_y - 0.07, self.m1_bottom - 0.25) - 0.08 - lift
+                gate_bottom = cy if gate_bottom is None else min(gate_bottom, cy)
+            xs = [self.strip_x[i] for i in contacts]
+            left = min([fingers[i][0] for i in members] + [sx - 0.15 for sx in xs])
+            right = max([fingers[i][2] for i in members] + [sx + 0.15 for sx in xs])
+            rect("poly", left, cy - 0.15, right, cy + 0.15)
+            for i in members:
+                finger = fingers[i]
+                if side == "t":
+                    rect("poly", finger[0], finger[3] - 0.01, finger[2], cy)
+                else:
+                    rect("poly", finger[0], cy, finger[2], finger[1] + 0.01)
+            for sx in xs:
+                square("cont", sx, cy, 0.16)
+                rect("m1", sx - 0.15, cy - 0.15, sx + 0.15, cy + 0.17)
+                via("via1", sx, cy)
+            self.track(net, cy, xs, gate=True)
+
+        up_base = (gate_top if gate_top is not None else self.m1_top + 0.33) + 0.55
+        down_base = (gate_bottom if gate_bottom is not None else min(y, self.m1_bottom)) - 0.55
+        for sx, net in zip(self.strip_x, strips):
+            way, level = routes[net]
+            if way == "tap":
+                start = self.m1_top if level > self.m1_top else self.m1_bottom
+                rect("m1", sx - 0.08, start, sx + 0.08, level)
+                continue
+            ty = up_base + 0.5 * level if way == "u" else down_base - 0.5 * level
+            start = self.m1_top - 0.05 if way == "u" else self.m1_bottom + 0.05
+            rect("m1", sx - 0.105, start, sx + 0.105, ty + (0.15 if way == "u" else -0.15))
+            via("via1", sx, ty)
+            self.track(net, ty, [sx])
+
+    def track(self, net, y, xs, gate=False):
+        key = ("gate:" if gate else "") + net
+        if key in self.tracks:
+            old_y, old_xs = self.tracks[key]
+            assert abs(old_y - y) < 1e-6, net
+            xs = old_xs + xs
+        self.tracks[key] = (y, xs)
+        left, right = min(xs), max(xs)
+        if right - left < 0.5:
+            middle = (left + right) / 2
+            left, right = middle - 0.25, middle + 0.25
+        hwire("m2", y, left, right)
+
+    def at(self, net):
+        return self.tracks[net][0]
+
+    def reach(self, net, x):
+        """Stretch the net's Metal2 track to x and return the track's y."""
+        y, xs = self.tracks[net]
+        hwire("m2", y, min(xs + [x]), max(xs + [x]))
+        return y
+
+
+def nmos(*args, **kwargs):
+    return Mos("nmos", *args, **kwargs)
+
+
+def pmos(*args, **kwargs):
+    return Mos("pmos", *args, **kwargs)
+
+
+def well_tie(x1, x2, y):
+    """N+ bar in a well, with contacts every 0.34 um."""
+    rect("activ", x1, y - 0.25, x2, y + 0.25)
+    count = int((x2 - x1 - 0.3) / 0.34) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.17
+    for i in range(count):
+        square("cont", start + 0.34 * i, y, 0.16)
+    rect("m1", x1 + 0.07, y - 0.15, x2 - 0.07, y + 0.15)
+
+
+# ROW A: LONG BOTTOM DEVICES OF THE NB MIRRORS
+ROW_A = 0.0
+TIE_VSS = ROW_A - 1.25
+vss_route = ("tap", TIE_VSS)
+mrsb = nmos(0.0, ROW_A, 1, 4, 1, ["VSS", "R1"], {"VSS": vss_route, "R1": ("u", 0)}, [("NB", [0], "t", [0], 0)])
+mb1b = nmos(5.7, ROW_A, 1, 4, 1, ["VSS", "NB1"], {"VSS": vss_route, "NB1": ("u", 0)}, [("NB", [0], "t", [0], 0)])
+mtb = nmos(11.4, ROW_A, 2, 4, 2, ["VSS", "T1", "VSS"], {"VSS": vss_route, "T1": ("u", 0)},
+           [("NB", [0, 1], "t", [0, 2], 0)])
+msb = nmos(21.5, ROW_A, 6, 4, 6, ["VSS", "S1"] * 3 + ["VSS"], {"VSS": vss_route, "S1": ("u", 0)},
+           [("NB", list(range(6)), "t", [0, 2, 4, 6], 0)])
+place("ptap1", -0.4, TIE_VSS - 0.25, w="48.9u", l="0.5u")
+nb_a = mrsb.at("gate:NB")
+hwire("m2", nb_a, 0.0, msb.right)
+
+# ROW B: MIRROR TOPS, INPUT PAIR, RESET SWITCH NMOS
+ROW_B = 3.7
+mrst = nmos(0.0, ROW_B, 4, 1, 1, ["R1", "VRZ"], {"R1": ("d", 0), "VRZ": ("u", 0)}, [("NB", [0], "t", [0], 0)])
+mb0 = nmos(2.5, ROW_B, 1, 0.5, 1, ["NB", "IBIAS"], {"NB": ("d", 0), "IBIAS": ("u", 0)}, [("IBIAS", [0], "t", [0], 0)])
+mb1t = nmos(5.9, ROW_B, 4, 1, 1, ["NB1", "NB"], {"NB1": ("d", 0), "NB": ("u", 0)}, [("NB", [0], "t", [0], 0)])
+mtn = nmos(8.5, ROW_B, 0.3, 0.13, 1, ["VRZ", "VRZ2"], {"VRZ": ("d", 0), "VRZ2": ("u", 0)},
+           [("TESTB", [0], "t", [0], 0)])
+mtt = nmos(13.0, ROW_B, 8, 1, 2, ["T1", "TAIL", "T1"], {"T1": ("d", 0), "TAIL": ("u", 0)},
+           [("NB", [0, 1], "t", [0, 2], 0)])
+mst = nmos(22.0, ROW_B, 24, 1, 6, ["S1", "OUT"] * 3 + ["S1"], {"S1": ("d", 0), "OUT": ("u", 0)},
+           [("NB", list(range(6)), "t", [0, 2, 4, 6], 0)])
+
+# The input pair is one four-finger PCell in the order XM1P XM1N XM1N XM1P, so both
+# devices share one centroid. The raised bar joins the inner gates (COL) above the
+# channel, the lowered bar the outer gates (VCM) below it.
+pair = nmos(32.5, ROW_B, 20, 2, 4, ["X", "TAIL", "D", "TAIL", "X"], {"X": ("u", 1), "D": ("u", 0), "TAIL": ("d", 0)},
+            [("COL", [1, 2], "t", [1, 3], 0.2), ("VCM", [0, 3], "b", [2], 0.2)])
+mn = nmos(44.0, ROW_B, 0.3, 0.13, 1, ["COL", "VOUT"], {"COL": ("d", 0), "VOUT": ("d", 1)}, [("RST", [0], "t", [0], 0)])
+mnd = nmos(45.6, ROW_B, 0.15, 0.13, 1, ["COL", "COL"], {"COL": ("d", 0)}, [("RSTB", [0], "t", [0], 0)])
+nb_b = mst.at("gate:NB")
+hwire("m2", nb_b, 0.0, mst.right)
+
+# PMOS ROW IN THE VDD WELL
+ROW_P = 12.4
+TIE_VDD = 15.35
+vdd_route = ("tap", TIE_VDD)
+mtp = pmos(8.0, ROW_P, 0.3, 0.13, 1, ["VRZ2", "VRZ"], {"VRZ2": ("d", 0), "VRZ": ("d", 1)}, [("TEST", [0], "t", [0], 0)])
+moff = pmos(9.5, ROW_P, 0.3, 0.13, 1, ["VRZ2", "VDD"], {"VRZ2": ("d", 0), "VDD": vdd_route},
+            [("TESTB", [0], "t", [0], 0)])
+mr2 = pmos(20.3, ROW_P, 1, 1, 1, ["VDD", "A"], {"VDD": vdd_route, "A": ("d", 0)}, [("A", [0], "t", [1], 0)])
+m2 = pmos(22.4, ROW_P, 6, 1, 6, ["VDD", "OUT"] * 3 + ["VDD"], {"VDD": vdd_route, "OUT": ("d", 0)},
+          [("X", list(range(6)), "t", [1, 3, 5], 0)])
+
+# The mirror is split into four 1 um fingers, XM3D XM3X XM3X XM3D, on one common centroid.
+m3 = pmos(33.2, ROW_P, 4, 2, 4, ["D", "VDD", "X", "VDD", "D"], {"D": ("d", 0), "VDD": vdd_route, "X": ("d", 1)},
+          [("D", [0, 1, 2, 3], "t", [0, 2, 4], 0)])
+mpd = pmos(43.7, ROW_P, 0.3, 0.13, 1, ["COL", "COL"], {"COL": ("d", 0)}, [("RST", [0], "t", [0], 0)])
+mp = pmos(45.2, ROW_P, 0.6, 0.13, 1, ["COL", "VOUT"], {"COL": ("d", 0), "VOUT": ("d", 1)}, [("RSTB", [0], "t", [0], 0)])
+rect("psd", mr2.right, ROW_P - 0.3, m2.x, ROW_P + 1.3)  # one implant over XMR2 and XM2
+well_tie(7.6, 46.0, TIE_VDD)
+rect("nwell", 7.2, ROW_P - 0.31, 46.4, TIE_VDD + 0.56)
+
+# NULLING RESISTOR ROW
+# MZ1 and MZ2 sit in a well of their own tied to X, XMRZ in one tied to A, all three
+# drawn the same way round.
+ROW_Z = 18.1
+TIE_X = 20.25
+TIE_A = 21.05
+mz1 = pmos(30.0, ROW_Z, 0.8, 0.5, 1, ["Z", "X"], {"Z": ("d", 0), "X": ("tap", TIE_X)}, [("VRZ", [0], "t", [0], 0)])
+mz2 = pmos(31.6, ROW_Z, 1.2, 0.5, 1, ["Z", "X"], {"Z": ("d", 0), "X": ("tap", TIE_X)}, [("VRZ2", [0], "t", [0], 0)])
+mrz = pmos(35.6, ROW_Z, 2, 0.5, 1, ["VRZ", "A"], {"VRZ": ("d", 0), "A": ("tap", TIE_A)}, [("VRZ", [0], "t", [0], 0)])
+rect("psd", mz1.right, ROW_Z - 0.3, mz2.x, ROW_Z + 1.1)
+well_tie(29.7, 33.0, TIE_X)
+rect("nwell", 29.39, ROW_Z - 0.31, 33.31, TIE_X + 0.56)
+well_tie(35.45, 37.25, TIE_A)
+rect("nwell", 35.14, ROW_Z - 0.31, 37.56, TIE_A + 0.56)
+
+# LOCAL NETS BETWEEN ROWS A AND B
+riser(0.5, [mrsb.reach("R1", 0.5), mrst.reach("R1", 0.5)])
+riser(6.05, [mb1b.reach("NB1", 6.05), mb1t.at("NB1")])
+riser(15.0, [mtb.reach("T1", 15.0), mtt.reach("T1", 15.0)])
+riser(28.5, [msb.reach("S1", 28.5), mst.reach("S1", 28.5)])
+
+# BIAS
+riser(4.7, [nb_a, mb0.reach("NB", 4.7), nb_b, mb1t.reach("NB", 4.7)])
+riser(3.3, [mb0.reach("gate:IBIAS", 3.3), mb0.reach("IBIAS", 3.3)])
+
+# METAL4 CHANNELS
+Y_COL = 4.6
+Y_TAIL = 6.0
+Y_VOUT = 6.0
+Y_VRZ = 16.0
+Y_A = 16.5
+Y_VRZ2 = 17.0
+
+# TAIL
+riser(mtt.strip_x[1], [mtt.at("TAIL")], Y_TAIL)
+riser(37.4, [pair.reach("TAIL", 37.4)], Y_TAIL)
+hwire("m4", Y_TAIL, mtt.strip_x[1], 37.4)
+
+# FIRST STAGE
+# X stays on short risers between the pair, the mirror, XM2's gate and the MZ well.
+riser(36.0, [pair.reach("D", 36.0), m3.at("D"), m3.at("gate:D")])
+riser(32.6, [pair.reach("X", 32.45), m2.reach("gate:X", 32.75)])
+vwire("m3", 32.6, pair.at("X"), TIE_X, 0.3)
+riser(m3.strip_x[2], [pair.at("X"), m3.at("X")])  # straight down, not along the mirror's D track
+stack(32.6, TIE_X, "via1", "via2")
+
+# SECOND STAGE AND MILLER CAPACITOR
+CC_X, CC_Y, CC_SIZE = 8.0, 18.8, 16.3
+place("cmim", CC_X, CC_Y, w=f"{CC_SIZE}u", l=f"{CC_SIZE}u")
+out_x, out_y = 23.5, 17.7
+rect("m5", out_x - 0.4, out_y - 0.3, out_x + 0.4, CC_Y - 0.3)
+stack(out_x, out_y, "via3", "via4")
+riser(out_x, [mst.reach("OUT", out_x), m2.reach("OUT", out_x)])
+vwire("m3", out_x, mst.at("OUT"), out_y, 0.3)
+label("m3", "AMP", out_x, 10.0)
+
+z_x, z_y = 27.5, 19.95
+rect("tm1", CC_X + CC_SIZE, z_y - 0.95, z_x + 1.0, z_y + 0.95)
+square("tv1", z_x, z_y, 0.42)
+square("m5", z_x, z_y, 0.8)
+stack(z_x, z_y, "via3", "via4")
+mz1.reach("Z", mz2.strip_x[0])
+riser(z_x, [mz1.reach("Z", z_x)])
+vwire("m3", z_x, mz1.at("Z"), z_y, 0.3)
+
+# REPLICA AND VRZ
+riser(mr2.strip_x[1], [mr2.at("A"), mr2.at("gate:A")], Y_A)
+riser(36.9, [], Y_A)
+vwire("m3", 36.9, Y_A, TIE_A, 0.3)
+stack(36.9, TIE_A, "via1", "via2")
+hwire("m4", Y_A, mr2.strip_x[1], 36.9)
+
+riser(mrst.strip_x[1], [mrst.at("VRZ")], Y_VRZ)
+riser(mtp.strip_x[1], [mtn.at("VRZ"), mtp.at("VRZ")], Y_VRZ)
+riser(mz1.strip_x[0], [mz1.at("gate:VRZ")], Y_VRZ)
+riser(35.0, [mrz.reach("VRZ", 34.9), mrz.reach("gate:VRZ", 34.9)], Y_VRZ)
+hwire("m4", Y_VRZ, mrst.strip_x[1], 35.0)
+label("m3", "VRZ", mrst.strip_x[1], 12.0)
+
+vrz2 = mtp.reach("VRZ2", moff.strip_x[0])
+riser(9.4, [mtn.reach("VRZ2", 9.4), vrz2], Y_VRZ2)
+riser(mz2.strip_x[0], [mz2.at("gate:VRZ2")], Y_VRZ2)
+hwire("m4", Y_VRZ2, 9.4, mz2.strip_x[0])
+
+# TEST CONTROLS
+riser(10.0, [mtn.reach("gate:TESTB", 10.1), moff.reach("gate:TESTB", 10.1)])
+label("m3", "TESTB", 10.0, 8.5)
+test_y = mtp.reach("gate:TEST", 7.3)
+label("m2", "TEST", 7.3, test_y)
+
+# BIAS PORTS
+label("m3", "IBIAS", 3.3, 5.3)
+label("m3", "NB", 4.7, 6.0)
+label("m2", "VCM", pair.strip_x[2], pair.at("gate:VCM"))
+
+# RESET SWITCH
+riser(42.9, [mn.reach("gate:RST", 42.9), mpd.reach("gate:RST", 42.9)])  # kept 1.3 um from the COL riser
+riser(46.7, [mnd.reach("gate:RSTB", 46.85), mp.reach("gate:RSTB", 46.85)])
+label("m3", "RST", 42.9, 8.0)
+label("m3", "RSTB", 46.7, 8.0)
+col_x = 44.2
+riser(col_x, [mn.reach("COL", mnd.strip_x[1]), pair.reach("gate:COL", 44.3), mpd.reach("COL", mp.strip_x[0])], Y_COL)
+vout_x = 47.4
+riser(vout_x, [mn.reach("VOUT", 47.5), mp.reach("VOUT", 47.5)], Y_VOUT)
+label("m3", "VOUT", vout_x, 8.0)
+
+# FEEDBACK CAPACITOR ARRAY
+# Units of 2 x 2 um, rows 1 to 6 and columns 1 to 8, inside a ring of dummies. Every um of COL
+# TopMetal1 over VOUT Metal5 adds to Cf, so the units of a row sit at the MIM spacing and share
+# one bottom plate, the rows are joined only through the dummy columns, and the row strips meet
+# one TopMetal1 comb with a single TopVia2 to the column line.
+# The first unit of rows 3 and 4 joins the dummy ring. The wiring between COL and VOUT adds about
+# 2.5 units to Cf, so 46 units give the step of 48 (column 2 sits 2.95 um from column 1 to keep
+# the TopMetal1 space to those two dummies' contacts).
+TRIMMED_ROWS = (3, 4)
+ARRAY_X, ARRAY_Y = 50.5, 0.0
+COLUMN_X = [0.0, 2.95, 5.9] + [5.9 + 2.6 * i for i in range(1, 7)] + [5.9 + 2.6 * 6 + 2.95]
+ROW_Y = [3.45 * i for i in range(8)]
+for y in ROW_Y:
+    for x in COLUMN_X:
+        place("cmim", ARRAY_X + x, ARRAY_Y + y, w="2u", l="2u")
+    rect("m5", ARRAY_X - 0.6, ARRAY_Y + y - 0.6, ARRAY_X + COLUMN_X[-1] + 2.6, ARRAY_Y + y + 2.6)
+for y in ROW_Y[:-1]:
+    for x in (COLUMN_X[0], COLUMN_X[-1]):
+        rect("m5", ARRAY_X + x, ARRAY_Y + y + 2.5, ARRAY_X + x + 2.0, ARRAY_Y + y + 3.0)
+
+centre_x = [ARRAY_X + x + 1.0 for x in COLUMN_X]
+centre_y = [ARRAY_Y + y + 1.0 for y in ROW_Y]
+for row in range(1, 7):
+    first = 2 if row in TRIMMED_ROWS else 1
+    rect("tm1", centre_x[first] - 0.63, centre_y[row] - 0.82, centre_x[8] + 0.63, centre_y[row] + 0.82)
+comb_x = centre_x[3]
+rect("tm1", comb_x - 0.82, centre_y[1], comb_x + 0.82, centre_y[6])
+square("tm1", comb_x, centre_y[1], 1.9)
+square("tv2", comb_x, centre_y[1], 0.9)
+
+# DUMMY RING
+# The dummies' top plates form a TopMetal1 ring that grows outward from their contacts, and it
+# drops onto the bottom plates through one TopVia1 1 um outside the MIMs.
+left, right, bottom, upper = centre_x[0], centre_x[9], centre_y[0], centre_y[7]
+rect("tm1", left - 1.01, bottom - 1.01, right + 1.01, bottom + 0.63)
+rect("tm1", left - 1.01, upper - 0.63, right + 1.01, upper + 1.01)
+rect("tm1", left - 1.01, bottom - 1.01, left + 0.63, upper + 1.01)
+rect("tm1", right - 0.63, bottom - 1.01, right + 1.01, upper + 1.01)
+for row in TRIMMED_ROWS:
+    rect("tm1", left + 0.63, centre_y[row] - 0.82, centre_x[1] + 0.63, centre_y[row] + 0.82)
+ring_x, ring_y = ARRAY_X - 1.0, centre_y[3]
+rect("tm1", ring_x - 0.82, ring_y - 0.82, left, ring_y + 0.82)
+rect("m5", ring_x - 0.31, ring_y - 0.31, ARRAY_X, ring_y + 0.31)
+square("tv1", ring_x, ring_y, 0.42)
+
+# COLUMN LINE DOWN TO THE PAIR AND THE SWITCH
+col_stack = 45.5
+hwire("m4", Y_COL, col_x, col_stack)
+via("via4", col_stack, Y_COL)
+square("m5", col_stack, Y_COL, 0.62)
+square("tv1", col_stack, Y_COL, 0.42)
+square("tm1", col_stack, Y_COL, 1.9)
+square("tv2", col_stack, Y_COL, 0.9)
+rect("tm2", col_stack - 1.0, min(Y_COL, centre_y[1]) - 1.0, comb_x + 1.0, max(Y_COL, centre_y[1]) + 1.0)
+label("tm2", "COL", comb_x, centre_y[1])
+
+# VOUT TO THE BOTTOM PLATES
+vout_tab = ARRAY_X - 1.7
+hwire("m4", Y_VOUT, vout_x, vout_tab)
+rect("m5", vout_tab - 0.3, Y_VOUT - 0.5, ARRAY_X, Y_VOUT + 0.5)
+via("via4", vout_tab, Y_VOUT)
+
+# SUPPLY PORTS
+label("m1", "VDD", 20.0, TIE_VDD)
+label("m1", "VSS", 20.0, TIE_VSS)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
