@@ -1,9 +1,12 @@
 * The chip's bias generator as the benches see it: a PMOS mirror, so IBIAS never rises above VDD while the
-* supplies ramp. The reference leg sits on its own supply, which is up from t = 0, and its current starts only
-* after the ramp. A diode that ramps with its supply at zero current stopped ngspice at ss_cold, and an ideal
-* source pulls REF below ground whenever the diode cannot carry it. The column's power counts only IBIAS.
+* supplies ramp. The reference leg sits on a supply of its own and carries its current from t = 0. A reference
+* diode at zero current leaves REF floating, and ngspice stopped there during the ramp at ss_cold and fs_cold.
+* Both the gate line and the output carry 1 pF of decoupling, as an on-chip generator's would. The column's
+* power counts only IBIAS.
 .subckt bias_source IBIAS VDD VREF VSS
 XMREF REF REF VREF VREF sg13_lv_pmos w=4u l=4u              $ 16 um2, so its mismatch stays well under 1%
 XMOUT IBIAS REF VDD VDD sg13_lv_pmos w=4u l=4u              $ matches XMREF
-iref REF VSS pwl(0 0 {ramp} 0 {2*ramp} 250n)
+iref REF VSS 250n
+XCREF REF VREF cap_cmim w=25.8u l=25.8u                    $ gate line decoupling, 1 pF
+XCOUT IBIAS VSS cap_cmim w=25.8u l=25.8u                   $ output decoupling, 1 pF
 .ends bias_source

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the column was reviewed twice before design work, by reading and hand calculation only. Each case below
-failed the plan as it then stood. The table gives the fix we took and the test or run that now covers it. Where the
-covering part is not built yet, the case stands in ``signoff/pending`` under the same name.
+The plan of the column was reviewed twice. The first round, before design work, was done by reading and hand
+calculation only. The second round read the first cut's netlists and waveforms and added runs at crossing corners.
+Each case below failed the plan or the first cut as it then stood. The table gives the fix we took and the test or
+run that now covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -76,10 +77,76 @@ covering part is not built yet, the case stands in ``signoff/pending`` under the
      - ``testmode.error_lsb`` compares TPIN, loaded with 2 pF and read just before the ADC hold, with the normal-mode
        VOUT held by the ADC at the same count.
      - testmode bench (row ``test_mode``), and its unit test in ``tests/test_figures.py``.
+   * - The flat extracted core had no node at which to break the loop. One net joined the OTA output, Cc, the Cf
+       bottom plates, the reset switch and VOUT, and the loop bench could break it only because it placed the four
+       blocks apart.
+     - high
+     - The core brings out the OTA output as AMP, apart from VOUT (Cf bottom plates and reset switch). cim_column
+       joins them with a strap, and the loop and noise benches instantiate ``core`` and break the loop between AMP
+       and VOUT.
+     - loop bench on the extracted core (rows ``phase_margin_adc``, ``phase_margin_pin`` and
+       ``phase_margin_reset``) at the five corners, and ``phase_margin_reset`` in ``signoff/core.toml`` at tt,
+       ss_cold and ff_hot.
+   * - The recovery evaluation after test mode read count 0, because the sequencer cleared every row before the
+       injection step and wrote nothing after it. A comparison with count 0 is blind, since no plate moves.
+     - medium
+     - The test sequence runs counts 0 to 16, the mux steps with every weight one, the recovery evaluation on VOUT
+       against normal count 16, then clears and arms for the injection step, then TDONE.
+     - Not built yet: the sequencer, the testmode bench's recovery and injection checks and the logic bench's check
+       of the order of the steps are in ``signoff/pending`` (sequencer, testmode-injection, testmode-mux-steps).
+   * - The planned model knew nothing of the reset phase, injection or the mux, so a chip simulation whose ADC holds
+       late would pass on the model and fail on silicon.
+     - medium
+     - The model takes EVAL, INJ and the mux select. With EVAL low its output returns to VCM plus offset from EVAL's
+       fall, INJ adds one unit and TPIN follows the mux.
+     - Not built yet: the model and its bench (row ``model_agreement``) are in ``signoff/pending``.
    * - INL and both phase margins could be signed off on the schematic core, though the specification asks for them
        with the core extracted.
      - medium
-     - The column and loop benches are to include the core's extracted netlist, from a configuration of kind analog
-       for the drawn core, and fail without it.
-     - Not built yet: the rows ``inl``, ``phase_margin_adc`` and ``phase_margin_pin`` stay in ``signoff/pending``
-       until the core is drawn and extracted.
+     - The core has its layout key in the column's configuration, so every bench that instantiates it simulates the
+       extracted netlist, and the schematic stand-in rows are gone. ``signoff/core.toml`` (kind analog) runs drc,
+       lvs and extraction on it.
+     - column bench (row ``inl``) and loop bench (rows ``phase_margin_adc`` and ``phase_margin_pin``) on the
+       extracted core at all five corners.
+   * - Planted faults in the core stop acting once the core is extracted, because the benches simulate the netlist
+       extracted from the drawn core and never see a patched subcircuit.
+     - medium
+     - The Rz replica fault patches both ``spice/rz_bias.sp`` and ``layout/core.py``, and its build redraws the core.
+       The fault that moves a model figure will sit in a block that stays schematic.
+     - ``tests/faults/replica_full_size.patch`` in ``signoff/column.toml``, with the core's layout key in place:
+       ``phase_margin_adc`` falls to 32 degrees at tt on the extracted core. The layout alone carries
+       ``tests/faults/pair_drains_crossed.patch`` (the input pair's drains crossed), which lvs in
+       ``signoff/core.toml`` catches.
+   * - The plan's 0.15 pF bound on the first-stage output (X) lets the reset-phase margin in test mode fall to about
+       48 degrees at ff_hot, where Rz is near 285 kOhm and MZ2 is off. The MZ n-well, tied to X, adds a junction to
+       the substrate that neither the MOS model nor the extraction holds.
+     - medium
+     - X stays under about 90 fF in all. The MZ well is drawn small and its junction is estimated from the drawn
+       area and perimeter.
+     - The MZ well is drawn 3.92 um by 3.02 um (11.8 um2, 13.9 um of edge). At the kit's n-well junction values at
+       zero bias (70 aF/um2 and 471 aF/um, from its diode models) that is about 7.4 fF. With the 8.8 fF of wiring that
+       the extraction puts on X, C1 grows by about 16 fF on the design review's 50 fF of devices, to about 66 fF. A
+       schematic loop run with 16.2 fF added on X (a copy of the project, ``signoff sim signoff/column.toml loop``
+       at each corner) gave reset-phase margins of 65.7 to 68.8 degrees, the least at fs_cold. The row
+       ``phase_margin_reset`` on the extracted core (which holds the wiring but not the well) covers the rest.
+   * - The transient benches stopped during the supply ramp. IBIAS was an ideal current source with no compliance,
+       and VCM sat at 0.75 V while VDD was still zero.
+     - high
+     - The transient benches take IBIAS from a PMOS mirror (``benches/bias_source.sp``) whose reference ramps with
+       the supplies, and ramp VCM with VDD.
+     - column bench at ff, 1.08 V and 70 C (the crossing where it had stopped) runs through, and the column,
+       testmode, tpin_step and mismatch benches at the five corners in CI. The extracted core brought new stops
+       at the bench's edges. The reference leg on its own supply and 1 pF on VCM, IBIAS and the mirror's gate line
+       carry the column and testmode benches through at four corners. At ss_cold both still stop 74 ns into the
+       ramp, and those rows are open in ``signoff/pending`` (notes "Time step too small at the bias pin" and "Time
+       step too small at VCM with the extracted core").
+   * - In test mode a full-scale step at TPIN undershot its final value by 0.1 to 0.15 V, against about 10 mV in
+       normal mode, and no row watched test-mode settling.
+     - medium
+     - None needed. The undershoot is a slew recovery, not a moving zero. The output stage sinks a fixed 1.5 uA into
+       about 2.8 pF (pin, mux and Cf), about 0.55 V/us, while the first stage could slew Cc at about 1.25 V/us. X
+       therefore runs up to within 40 mV of VDD during the slew and XM2 turns off. Only when the column line crosses
+       VCM does the first stage start to pull X back down, and the output keeps falling for the 0.2 us this takes.
+       MZ1 stays in triode through the slew (Z follows X within 40 mV while X is high). TPIN is within 0.3 mV of
+       its final value 2 us after the step at every corner, so the circuit is left as it is.
+     - tpin_step bench at the five corners (row ``test_settling``, 2 mV at 2 us after t0). TPIN_RUN

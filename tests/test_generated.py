@@ -25,10 +25,12 @@ def test_committed_feedback_array_matches_its_generator():
     assert (ROOT / "spice" / "cf_array.sp").read_text() == generator.netlist()
 
 
-def test_feedback_array_has_48_units_on_the_column():
+def test_feedback_array_has_46_units_on_the_column_in_a_ring_of_dummies():
     text = (ROOT / "spice" / "cf_array.sp").read_text()
     units = [line for line in text.split("\n") if line.startswith("X") and " COL OUT cap_cmim" in line]
-    assert len(units) == 48
+    dummies = [line for line in text.split("\n") if line.startswith("X") and " OUT OUT cap_cmim" in line]
+    assert len(units) == 46
+    assert len(units) + len(dummies) == 8 * 10
 
 
 def test_pattern_flips_cells_both_ways_from_power_up():

@@ -10,6 +10,6 @@ Fix: the three long transient benches set Newton's voltage tolerance to 10 uV (`
 
 This fix is fragile. Moving the supply lines of the mismatch deck into a shared include, which only reorders the netlist, made one mismatch sample at ss_cold stop at IBIAS 64 ns into the ramp (whole CI run, schematic). Starting the bias current after the ramp did not help. A 1 TOhm shunt on every node let that sample through but moved its offset from 1.58 mV to 2.74 mV. 0.1 fF on every node (`.option cshunt=1e-16`) let it through too, but the next whole CI run then stopped during the ramp in the column bench at fs_cold (IBIAS, 48 ns) and the testmode bench at ff_hot (VCM, 36 ns). Both changes were taken back, and the decks stay as in the last whole run that passed. The start-up of the transient benches is an open item.
 
-Cause and fix: the ideal current source has no compliance. While VDD is still near zero it drives IBIAS far above the supply, and VCM, held at 0.75 V from t = 0, forward-biases the PMOS junctions into unpowered n-wells. The transient benches now take IBIAS from a PMOS mirror (`benches/bias_source.sp`, sg13_lv_pmos 4 um by 4 um) whose reference current ramps with the supplies, and ramp VCM with VDD. The column bench then ran through at ff, 1.08 V and 70 C, the crossing where the earlier deck had stopped 46 ns into the ramp (`signoff sim signoff/column.toml column --corner ff_hot --at vdd=1.08 --at temp=70`, schematic). Under mismatch at ss_cold and fs_cold, where 10 of 60 samples had needed ngspice's transient fallback to find the operating point at t = 0, all 60 converged directly (`signoff sim signoff/column.toml mismatch --corner ss_cold` and `--corner fs_cold`, schematic, no gmin or source stepping in any log). The mirror's reference leg draws from the bench supply, so the column power still counts only the 250 nA of IBIAS (3.13 uW at tt).
+Cause and fix: the ideal current source has no compliance. While VDD is still near zero it drives IBIAS far above the supply, and VCM, held at 0.75 V from t = 0, forward-biases the PMOS junctions into unpowered n-wells. The transient benches now take IBIAS from a PMOS mirror (`benches/bias_source.sp`, sg13_lv_pmos 4 um by 4 um) and ramp VCM with VDD. The column bench then ran through at ff, 1.08 V and 70 C, the crossing where the earlier deck had stopped 46 ns into the ramp (`signoff sim signoff/column.toml column --corner ff_hot --at vdd=1.08 --at temp=70`, schematic core, with the reference current ramping with the supplies). Under mismatch at ss_cold and fs_cold, where 10 of 60 samples had needed ngspice's transient fallback to find the operating point at t = 0, all 60 converged directly (`signoff sim signoff/column.toml mismatch --corner ss_cold` and `--corner fs_cold`, schematic, no gmin or source stepping in any log). The mirror's reference leg draws from a supply of its own, so the column power still counts only the 250 nA of IBIAS (3.13 uW at tt).
 
-With the extracted core the column bench at ss_cold stopped 74 ns into the ramp at the mirror's reference node, with the reference current either ramping with the supplies or held at zero until the ramp ended (`signoff sim signoff/column.toml column --corner ss_cold`, extracted core). A diode whose source ramps at zero current leaves its gate defined only by leakage. Fix: the reference leg sits on a supply of its own that is up from t = 0, and its current ramps in from 0.2 to 0.4 us, after the main supplies. IBIAS then stays near zero during the ramp, and the mismatch and tpin_step benches at ss_cold ran through (extracted core).
+With the extracted core the column bench at ss_cold stopped 74 ns into the ramp at the mirror's reference node, with the reference current either ramping with the supplies or held at zero until the ramp ended (`signoff sim signoff/column.toml column --corner ss_cold`, extracted core). A diode whose source ramps at zero current leaves its gate defined only by leakage. The reference leg now sits on a supply of its own that is up from t = 0 and carries its 250 nA from the start, so REF is defined at every instant. The remaining stops of the column bench with the extracted core are in "Time step too small at VCM with the extracted core".
