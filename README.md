@@ -27,7 +27,65 @@ corners. A test mode lets the production tester write weights and read the colum
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
+2026-12-25 (verdict `SIGNOFF OPEN`, 659 s for all of CI on 8 cores). "Where" names the corner or sample of the worst
+value over the corners where the row binds. signoff's status reads "on the schematic" because the rows, the logic
+and the mux are still schematic. The last column says how the core was simulated: every bench that instantiates
+the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's schematic
+alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| counts 0 to 16 not read within 0.5 LSB of their step | at most 0 |  |  |  |  |  | not measured | extracted |
+| cells whose stored weight differs from the written pattern | at most 0 |  |  |  |  |  | not measured | extracted |
+| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.722 | mV | tt | 24.722 | 24.722 | met on the schematic | extracted |
+| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 |  | LSB |  |  |  | not measured | extracted |
+| INL, stretch goal | at most 0.1 |  | LSB |  |  |  | not measured (stretch) | extracted |
+| distance from the final value 2 us after evaluation starts, worst count | at most 2 |  | mV |  |  |  | not measured | extracted |
+| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.059 | deg | ff_hot | 78.059 | 85.147 | met on the schematic | extracted |
+| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.801 | deg | ff_hot | 75.801 | 82.292 | met on the schematic | extracted |
+| OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8391 | mV | ff_hot, 3sigma of 30 samples | -3.8366 | 5.8391 | met on the schematic | extracted |
+| column power at 100 kHz evaluation rate | at most 5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic | extracted |
+| column power, stretch goal | at most 3.5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic (stretch) | extracted |
+| test-mode output against normal-mode output, worst count | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
+| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 386.91 | uV | tt | 364.8 | 429 | measured on the schematic (stretch) | extracted |
+| real-number model against the transistors' output, worst count | at most 3 |  | mV |  |  |  | not measured |  |
+| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |  |
+| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |  |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
+| router DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |  |
+| phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.164 | deg | ff_hot | 67.164 | 70.243 | met on the schematic | extracted |
+| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 |  | mV |  |  |  | not measured | extracted |
+| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.011916 | LSB | sf_hot sample 4 | 7.6163e-05 | 0.011916 | met on the schematic | extracted |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -2.0668 | % | ff_hot, 3sigma of 30 samples | -2.0668 | -0.20351 | missed on the schematic | extracted |
+| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3253 | mV | ss_cold | 0.0412 | 0.3253 | met on the schematic | extracted |
+
+Eight rows read "not measured" because the column and testmode benches stop 74 ns into the supply ramp at ss_cold
+(see the note "Time step too small at VCM with the extracted core"). At the other four corners of the same run
+they are met:
+
+| Row | tt | ff_hot | sf_hot | fs_cold | Unit |
+|---|---|---|---|---|---|
+| count errors (function) | 0 | 0 | 0 | 0 | |
+| weight errors (memory) | 0 | 0 | 0 | 0 | |
+| INL, core extracted | 0.00053 | 0.00081 | 0.00028 | 0.00043 | LSB |
+| settling, 2 us after t0 | 0.028 | 0.021 | 0.010 | 0.012 | mV |
+| held count 16, ACT released early | -0.0023 | -0.0006 | -0.0008 | 0.0015 | mV |
+| test-mode error at TPIN | 0.023 | 0.025 | 0.026 | 0.019 | LSB |
+| recovery after test mode | 0.00010 | 0.00022 | 0.00024 | 0.00020 | LSB |
+
+The gain error under mismatch misses the project's 2% at ff_hot by 0.07%, because Cf with its wiring leaves the
+step 1.1% under VDD/48 (note "Column line coupled to VOUT in the Cf array"). Both are open in `signoff/pending`.
+
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker, LVS,
+extraction (127.7 fF of wiring, 2903 um2), a reset-phase margin of 67.2 to 68.8 degrees at tt, ss_cold and ff_hot,
+no marker from the project's own LU.b and wide-line scripts, and the planted layout fault (crossed input-pair drains)
+caught by LVS. The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`.
+
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -85,7 +143,19 @@ Every other configuration simulates the extracted netlist wherever it instantiat
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt, ss_cold,
 ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `signoff/column.toml` use.
 
-BENCH_TABLE
+| bench | what it runs | CPU at one corner |
+|---|---|---|
+| column | whole column from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 4 to 4.5 min |
+| testmode | counts 0 to 16 in normal mode, then the tester's thermometer code read at TPIN, then one normal evaluation after TEST falls | 5 to 6.5 min |
+| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 s a seed |
+| ota | open-loop gain in a DC servo with the ADC load, and GBW | 1 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 1 s |
+| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
+| own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
+| row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
+
+The CPU times are wall times of single-threaded ngspice runs in the CI run above, on an 8-core machine.
 
 The transient benches (column, testmode, tpin_step, mismatch) ramp their supplies from zero over 0.2 us. IBIAS
 comes from a PMOS mirror (`benches/bias_source.sp`) whose reference leg sits on a supply of its own, so IBIAS can

@@ -59,34 +59,36 @@ count. The mux also prints the follower shifts (TPIN against VRZ and NB) and the
 
 ## Results
 
-Run: `signoff run signoff/crossings.toml` on 2026-12-25, verdict `SIGNOFF PASS`. The spec check took 13 to 23 s. Each
-bench was also run one corner at a time with `signoff sim signoff/crossings.toml BENCH --corner NAME`, with the
-same figures. Every row is met at every crossing where it binds.
+Run: `signoff run signoff/crossings.toml` within `.ci/run` on a clean clone, 2026-12-25, verdict `SIGNOFF PASS`,
+schematic core and rows. The spec check took 14 s. Every row is met at every crossing where it binds.
 
 Core crossings:
 
 | corner | DC gain (dB) | PM, ADC load (deg) | PM, pin load (deg) | PM, reset (deg) | noise (uV) | mux error (LSB) | mux settling (us) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 64.54 | 85.09 | 84.31 | 74.68 | 404.9 | 1.0e-6 | 0.21 |
-| ff_hot_low | 66.54 | 80.36 | 78.49 | 70.09 | 432.4 | 8.4e-7 | 0.42 |
-| ss_cold_high | 70.18 | 84.08 | 82.85 | 71.78 | 366.2 | 2.5e-7 | 0.70 |
-| ss_cold_bcs | 67.45 | 84.61 | 81.18 | 66.91 | 398.1 | 7.3e-7 | 0.46 |
-| ff_hot_wcs | 69.75 | 80.64 | 79.12 | 72.43 | 391.8 | 1.4e-6 | 0.58 |
+| ss_hot | 64.54 | 85.20 | 84.50 | 74.68 | 407.2 | 7.0e-07 | 0.21 |
+| ff_hot_low | 66.54 | 80.53 | 78.69 | 70.09 | 435.4 | 8.4e-07 | 0.42 |
+| ss_cold_high | 70.18 | 84.20 | 83.06 | 71.77 | 368.2 | 1.5e-05 | 0.70 |
+| ss_cold_bcs | 67.45 | 84.74 | 81.49 | 66.90 | 400.3 | 4.0e-07 | 0.45 |
+| ff_hot_wcs | 69.75 | 80.80 | 79.28 | 72.43 | 394.6 | 2.2e-06 | 0.58 |
 
 Row crossings:
 
 | corner | write errors | hold errors | plate error (LSB) | hold disturb (mV) | mux error (LSB) | mux settling (us) |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 0 | 0 | 4.6e-8 | 15.5 | 5.1e-7 | 0.23 |
-| sf_cold_high | 0 | 0 | 3.9e-8 | 21.8 | 4.0e-7 | 0.37 |
-| sf_hot_low | 0 | 0 | 1.0e-6 | 17.0 | 8.1e-7 | 0.37 |
-| sf_hot_high | 0 | 0 | 7.7e-7 | 23.6 | 7.1e-7 | 0.51 |
-| fs_cold_low | 0 | 0 | 5.6e-8 | 19.0 | 3.1e-7 | 0.17 |
-| fs_cold_high | 0 | 0 | 4.7e-8 | 25.2 | 3.0e-7 | 0.40 |
-| fs_hot_low | 0 | 0 | 1.6e-6 | 20.6 | 6.7e-7 | 0.33 |
-| fs_hot_high | 0 | 0 | 1.2e-6 | 27.6 | 8.2e-7 | 0.49 |
+| sf_cold_low | 0 | 0 | 4.6e-08 | 15.5 | 5.3e-07 | 0.23 |
+| sf_cold_high | 0 | 0 | 3.9e-08 | 21.8 | 4.0e-07 | 0.37 |
+| sf_hot_low | 0 | 0 | 1.0e-06 | 17.0 | 6.3e-07 | 0.37 |
+| sf_hot_high | 0 | 0 | 7.7e-07 | 23.6 | 8.6e-07 | 0.51 |
+| fs_cold_low | 0 | 0 | 5.6e-08 | 19.0 | 3.1e-07 | 0.17 |
+| fs_cold_high | 0 | 0 | 4.7e-08 | 25.2 | 7.4e-07 | 0.39 |
+| fs_hot_low | 0 | 0 | 1.6e-06 | 20.6 | 7.4e-07 | 0.33 |
+| fs_hot_high | 0 | 0 | 1.2e-06 | 27.6 | 1.1e-06 | 0.49 |
 
 ## Observations
+
+The follower shifts, VRZ kicks and hold-disturb details below were read from an earlier pass of the same benches, one
+corner at a time on the same day, before the benches' bias source gained its decoupling capacitors.
 
 - The least margin is the reset phase at ss_cold_bcs, 66.9 deg. The same bench at the locked ss_cold gave 71.3 deg
   (`signoff sim signoff/column.toml loop --corner ss_cold`, same day, schematic), so flipping the passives to bcs
@@ -94,7 +96,7 @@ Row crossings:
 - The lowest DC gain is 64.5 dB at ss_hot.
 - The slowest mux step is the return from the NB follower to VOUT at ss_cold_high (0.70 us), where the OTA in
   reset takes back the 2 pF that sat at about 0.89 V.
-- The TPIN error is under 2e-6 LSB everywhere, so the mux adds nothing measurable to the test-mode row. VOUT read
+- The TPIN error is under 2e-5 LSB everywhere, so the mux adds nothing measurable to the test-mode row. VOUT read
   0.390 V at count 16 at 1.08 V and 0.310 V at 1.32 V, as the architecture expects.
 - The follower shifts span 353 to 537 mV (VRZ) and 392 to 551 mV (NB). The highest level at TPIN is 1.10 V at
   ff_hot_wcs (VRZ follower, 1.32 V supply), which leaves 0.22 V of headroom, the least of any corner.
