@@ -14,6 +14,7 @@ vref VREF 0 {vdd}
 xbias IBIAS VDD VREF 0 bias_source
 vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
+xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
 
 * CONTROL
 * Test mode as the sequencer leaves it: MZ2 parked, the mux on VOUT, reset until 6 us.

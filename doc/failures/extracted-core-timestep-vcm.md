@@ -7,7 +7,7 @@ Tried and not taken:
 - Removing every extracted coupling capacitor let the run through, but that throws the extraction away. Removing only those on VCM did not help.
 - Trapezoidal integration ran tt, sf_hot and fs_cold through, but stopped at ff_hot at 196 us (node eval) and at ss_cold during the ramp.
 
-Fix: the benches model the chip's VCM reference as 10 kOhm with 1 pF of decoupling (a cap_cmim in the column fixture), as a shared reference line would have. With gear integration the column bench then ran through at tt, ff_hot, sf_hot and fs_cold (`signoff sim signoff/column.toml column --corner C`, extracted core). ss_cold still stopped at 74 ns, during the supply ramp, at the bias mirror's reference node, which is the subject of "Time step too small at the bias pin".
+Fix: the benches model the chip's VCM reference as 10 kOhm with 1 pF of decoupling (a cap_cmim in every transient bench), as a shared reference line would have. With gear integration the column bench then ran through at tt, ff_hot, sf_hot and fs_cold (`signoff sim signoff/column.toml column --corner C`, extracted core). ss_cold still stopped at 74 ns, during the supply ramp, at the bias mirror's reference node, which is the subject of "Time step too small at the bias pin".
 
 The reference node then became the weak point. With its leg on a supply of its own and a constant 250 nA, the column bench still stopped at ss_cold 74 ns into the ramp (node xbias.ref) and at fs_cold at 16 us. From then on every change moved the stops to other corners, instants and nodes, always at an edge of the bench (the ramp, a write input, CLK or WE). ngspice names the first node that fails its convergence test, so the named node says little. Scratch runs of the column and testmode decks, extracted core (`signoff sim signoff/column.toml column|testmode --corner C` in copies of the project):
 
