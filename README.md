@@ -28,7 +28,7 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-25 (verdict `SIGNOFF OPEN`, 659 s for all of CI on 8 cores). "Where" names the corner or sample of the worst
+2026-12-25 (verdict `SIGNOFF OPEN`, 717 s for all of CI on 8 cores). "Where" names the corner or sample of the worst
 value over the corners where the row binds. signoff's status reads "on the schematic" because the rows, the logic
 and the mux are still schematic. The last column says how the core was simulated: every bench that instantiates
 the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's schematic
@@ -46,7 +46,7 @@ alone.
 | phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.059 | deg | ff_hot | 78.059 | 85.147 | met on the schematic | extracted |
 | phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.801 | deg | ff_hot | 75.801 | 82.292 | met on the schematic | extracted |
 | OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
-| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8391 | mV | ff_hot, 3sigma of 30 samples | -3.8366 | 5.8391 | met on the schematic | extracted |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8809 | mV | ff_hot, 3sigma of 30 samples | -2.2002 | 5.8809 | met on the schematic | extracted |
 | column power at 100 kHz evaluation rate | at most 5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic | extracted |
 | column power, stretch goal | at most 3.5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic (stretch) | extracted |
 | test-mode output against normal-mode output, worst count | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
@@ -59,10 +59,10 @@ alone.
 | router DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |  |
 | phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.164 | deg | ff_hot | 67.164 | 70.243 | met on the schematic | extracted |
 | held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 |  | mV |  |  |  | not measured | extracted |
-| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.011916 | LSB | sf_hot sample 4 | 7.6163e-05 | 0.011916 | met on the schematic | extracted |
-| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -2.0668 | % | ff_hot, 3sigma of 30 samples | -2.0668 | -0.20351 | missed on the schematic | extracted |
+| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.015569 | LSB | sf_hot sample 9 | 0.00042894 | 0.015569 | met on the schematic | extracted |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -2.1736 | % | ff_hot, 3sigma of 30 samples | -2.1736 | -0.14951 | missed on the schematic | extracted |
 | first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
-| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3253 | mV | ss_cold | 0.0412 | 0.3253 | met on the schematic | extracted |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3253 | mV | ss_cold | 0.041 | 0.3253 | met on the schematic | extracted |
 
 Eight rows read "not measured" because the column and testmode benches stop 74 ns into the supply ramp at ss_cold
 (see the note "Time step too small at VCM with the extracted core"). At the other four corners of the same run
@@ -78,7 +78,7 @@ they are met:
 | test-mode error at TPIN | 0.023 | 0.025 | 0.026 | 0.019 | LSB |
 | recovery after test mode | 0.00010 | 0.00022 | 0.00024 | 0.00020 | LSB |
 
-The gain error under mismatch misses the project's 2% at ff_hot by 0.07%, because Cf with its wiring leaves the
+The gain error under mismatch misses the project's 2% at ff_hot by 0.17%, because Cf with its wiring leaves the
 step 1.1% under VDD/48 (note "Column line coupled to VOUT in the Cf array"). Both are open in `signoff/pending`.
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker, LVS,
@@ -129,8 +129,8 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 ![core layout](doc/core-layout.png)
 
 `layout/core.py` places the kit's PCells one at a time and draws the wires of the core (ota, rz_bias, cf_array and
-reset_switch), 2903 um2 in all. Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
-and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf, so two grid
+reset_switch), 2903 um2 in all (extraction in the CI run above). Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
+and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf (same extraction), so two grid
 positions are dummies and 46 units carry the feedback. The input pair is one four-finger device in ABBA order, the
 mirror likewise, and MZ1, MZ2 and the replica's MZ diode sit in one row, each in a well of its own. X runs only on
 short risers. `signoff/core.toml` runs the kit's DRC deck, LVS and extraction on the core, the reset-phase margin on
@@ -145,8 +145,8 @@ ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `
 
 | bench | what it runs | CPU at one corner |
 |---|---|---|
-| column | whole column from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 4 to 4.5 min |
-| testmode | counts 0 to 16 in normal mode, then the tester's thermometer code read at TPIN, then one normal evaluation after TEST falls | 5 to 6.5 min |
+| column | whole column from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 5 to 5.7 min |
+| testmode | counts 0 to 16 in normal mode, then the tester's thermometer code read at TPIN, then one normal evaluation after TEST falls | 5.5 to 6.5 min |
 | tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
 | mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 s a seed |
 | ota | open-loop gain in a DC servo with the ADC load, and GBW | 1 s |

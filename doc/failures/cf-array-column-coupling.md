@@ -10,4 +10,4 @@ The remaining 16 fF is still about 5% of Cf. A copy of the column deck with this
 
 Fix: Cf is counted with its wiring. The first unit of rows 3 and 4 joins the dummy ring, so the array holds 46 units (about 293 fF) and the wiring adds about 16 fF, close to the 48 units of the schematic. Column 2 moved out by 0.35 um to keep the TopMetal1 space to the two new dummies' contacts. The extracted coupling is 16.2 fF, and the column bench at tt reads 24.72 mV per count with no count error (`signoff sim signoff/column.toml column --corner tt`, extracted core). The step is 1.1% under VDD/48 and inside the specification's 24.5 to 25.5 mV, and the row units' own wiring, once drawn, will add to Cu and lift it.
 
-The 1.1% stays in the mismatch bench. In the CI run of 2026-12-25 (`.ci/run` on a clean clone, extracted core) the gain error under mismatch, mean and three sigma, spans -1.57 to -0.63% at tt, -1.15 to -0.20% at ss_cold and -2.07 to -1.13% at ff_hot, where the MIM sits at its bcs value and the wiring counts for more. ff_hot misses the project's 2% row by 0.07%, and the row is open in `signoff/pending`. One unit less (45) would move every band up by 2.2%, to +1.97% at ss_cold, so the next step is a finer trim: a smaller trim unit in the array, or the dummy ring's top plates moved off VOUT, which the array-only extraction puts at about 4 fF.
+The 1.1% stays in the mismatch bench. In the CI run of 2026-12-25 after the VCM decoupling went into every transient bench (`.ci/run` on a clean clone, extracted core) the gain error under mismatch, mean and three sigma, spans -1.67 to -0.57% at tt, -1.26 to -0.15% at ss_cold and -2.17 to -1.08% at ff_hot, where the MIM sits at its bcs value and the wiring counts for more. ff_hot misses the project's 2% row by 0.17% (0.07% in the run before, with other mismatch draws), and the row is open in `signoff/pending`. One unit less (45) would move every band up by 2.2%, to about +2.0% at ss_cold, so the next step is a finer trim: a smaller trim unit in the array, or the dummy ring's top plates moved off VOUT, which the array-only extraction puts at about 4 fF.
