@@ -67,3 +67,21 @@ test: unit signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# PLACE AND ROUTE
+# The stock ORFS flow on column_ctrl, run in build/flow. It prints slack and routing violations.
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
+# DATASHEET
+# The plots are drawn from the last whole sign-off run, which this target does not start.
+.PHONY: datasheet
+datasheet: layout-plot
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/column
+
+# MODEL
+# Block runs, the real-number model in Icarus and the transistor column, at the typical corner.
+.PHONY: model
+model: all
+	signoff sim signoff/column.toml model --corner tt

@@ -62,18 +62,49 @@ def mismatch(columns, vdd, evaluations):
     ]
 
 
+MUX_STEPS = {"mux_vcm": ("v(vcm)", "v(vcm)"),
+             "mux_vrz": ("v(xdut.xmux.frz)", "v(xdut.vrz)"),
+             "mux_nb": ("v(xdut.xmux.fnb)", "v(xdut.nb)")}
+
+
 def testmode(columns, vdd, evaluations):
     lsb = nominal_lsb(vdd)
+
+    def pin(evaluation):
+        return value_at(columns, "v(tpin)", evaluation.hold)
+
+    def one(kind):
+        found = of_kind(evaluations, kind)
+        if len(found) != 1:
+            raise MeasureError(f"one {kind} evaluation is expected, not {len(found)}")
+        return found[0]
+
     normal = {evaluation.expected: held(columns, evaluation) for evaluation in of_kind(evaluations, "count")}
-    tester = {evaluation.expected: value_at(columns, "v(tpin)", evaluation.hold) for evaluation in of_kind(evaluations, "test")}
-    recovery = [held(columns, evaluation) for evaluation in of_kind(evaluations, "recovery")]
-    if sorted(normal) != list(range(17)) or sorted(tester) != list(range(17)) or len(recovery) != 1:
-        raise MeasureError("counts 0 to 16 in each mode and one recovery evaluation are expected")
+    tester = {evaluation.expected: pin(evaluation) for evaluation in of_kind(evaluations, "test")}
+    if sorted(normal) != list(range(17)) or sorted(tester) != list(range(17)):
+        raise MeasureError("counts 0 to 16 in each mode are expected")
     errors = [(tester[count] - normal[count]) / lsb for count in range(17)]
+
+    # The followers' outputs are the mux's own inputs; their shift from the bias node is printed apart.
+    mux_errors, shifts = [], {}
+    for kind, (source, node) in MUX_STEPS.items():
+        evaluation = one(kind)
+        mux_errors.append(pin(evaluation) - value_at(columns, source, evaluation.hold))
+        shifts[kind] = pin(evaluation) - value_at(columns, node, evaluation.hold)
+
+    injection = one("injection")
+    done_errors = sum(value_at(columns, "v(tdone)", evaluation.hold) > vdd / 2 for evaluation in evaluations)
+    done_errors += value_at(columns, "v(tdone)", columns["time"][-1]) < vdd / 2
+
     return [
         figure("error_lsb", abs(worst(errors))),
         figure("error_signed_lsb", worst(errors)),
-        figure("recovery_lsb", abs(recovery[0] - normal[16]) / lsb),
+        figure("injection_lsb", (tester[0] - pin(injection)) / lsb),
+        figure("mux_error_mv", abs(worst(mux_errors)) * 1e3),
+        figure("vrz_shift_mv", shifts["mux_vrz"] * 1e3),
+        figure("nb_shift_mv", shifts["mux_nb"] * 1e3),
+        figure("recovery_lsb", abs(pin(one("recovery")) - normal[16]) / lsb),
+        figure("done_errors", int(done_errors)),
     ]
 
 

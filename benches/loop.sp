@@ -96,6 +96,9 @@ let pm = phase_c + 180
 let fc_mhz = fc / 1e6
 set pm_adc = $&pm
 set fc_adc = $&fc_mhz
+set wr_singlescale
+set wr_vecnames
+wrdata loop_adc.dat t_db t_phase
 
 * EVALUATION, TEST MODE WITH MUX AND PIN
 alter Vtest_in dc = $high
@@ -121,6 +124,7 @@ let pm = phase_c + 180
 let fc_mhz = fc / 1e6
 set pm_pin = $&pm
 set fc_pin = $&fc_mhz
+wrdata loop_pin.dat t_db t_phase
 
 * RESET PHASE WITH MUX AND PIN
 alter Vrst_in dc = $high

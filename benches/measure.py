@@ -85,6 +85,15 @@ def inl(counts, volts):
     return max(abs(volt - (slope * count + intercept)) for count, volt in zip(counts, volts)) / abs(slope)
 
 
+def inl_residuals(counts, volts):
+    """Each count's distance from the best-fit line in counts of that line's step, positive where the output
+    has moved further than the line. The largest magnitude is inl()."""
+    slope, intercept = line_fit(counts, volts)
+    if slope == 0:
+        raise MeasureError("the output does not move with the count")
+    return [(volt - (slope * count + intercept)) / slope for count, volt in zip(counts, volts)]
+
+
 def decode(volts, zero, lsb):
     """The count that an output level stands for, from the level of count 0 and the nominal step."""
     return round((zero - volts) / lsb)

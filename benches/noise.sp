@@ -80,6 +80,12 @@ noise v(out) Vcm dec 20 100 100meg
 let noise_uv = onoise_total * 1e6
 set eval_uv = $&noise_uv
 
+* The spectrum is in the first of the two plots that .noise makes.
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_eval.dat onoise_spectrum
+
 * RESET PHASE
 op
 let vdd_level = v(vdd)

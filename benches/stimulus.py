@@ -11,7 +11,9 @@ ACT_DELAY = 0.5e-6        # t0, after EVAL rises
 HOLD_LEAD = 0.1e-6        # the ADC holds this long before EVAL falls
 ACT_RELEASE = 0.5e-6      # ACT falls this long after EVAL falls
 SETTLE_AFTER = 2e-6       # settling is judged this long after t0
-WRITE_AFTER_ACT = 0.2e-6  # the tester's write starts this long after ACT falls
+TEST_CLOCK_AFTER = 0.3e-6  # in test mode, the clock's first rising edge after EVAL falls
+TEST_CLOCKS = 2           # one sequencer write in each reset phase of the thermometer code
+LONG_RESET_CLOCKS = 20    # EVAL held low after TEST rises and after the recovery evaluation
 CLK_PERIOD = 1e-6
 SETUP = 50e-9             # bench inputs lead the rising clock edge
 EDGE = 1e-9
@@ -19,6 +21,7 @@ RAMP = 0.2e-6             # supply ramp from zero, short enough that the cells' 
 LOGIC_RESET = 4e-6        # RST_N released
 ROWS = 16
 NUDGE = 0.3               # volts on one side of a cell at power-up
+HELD = 1.0                # volts on one side of a cell through the operating point
 SEED = 20261225
 
 BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST"]
@@ -121,6 +124,14 @@ class Sequence:
         self.now = start + EVAL_PERIOD
         return evaluation
 
+    def clock(self, pulses, first_edge):
+        """Clock pulses with the write port idle; the sequencer acts on them in test mode."""
+        for pulse in range(pulses):
+            edge = first_edge + pulse * CLK_PERIOD
+            self.timeline.set("CLK", edge, 1)
+            self.timeline.set("CLK", edge + CLK_PERIOD / 2, 0)
+        return first_edge + (pulses - 1) * CLK_PERIOD + CLK_PERIOD / 2
+
     def idle(self, seconds):
         self.now += seconds
 
@@ -137,7 +148,7 @@ def weight_pattern():
 
 
 def power_up_states():
-    """The state each cell is nudged towards while the supply ramps, as mismatch would do on silicon."""
+    """The state each cell starts in, as mismatch would set it on silicon."""
     draw = random.Random(SEED + 2)
     return [draw.randint(0, 1) for _ in range(ROWS)]
 
@@ -150,7 +161,7 @@ def count_order():
 
 
 def column_sequence():
-    """Supply ramp, pattern write, one-hot read back, all ones, counts 0 to 16, one early ACT release."""
+    """Pattern write, one-hot read back, all ones, counts 0 to 16, one early ACT release."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
     pattern = weight_pattern()
@@ -177,26 +188,32 @@ def mismatch_sequence():
 
 
 def testmode_sequence():
-    """Normal-mode counts 0 to 16 from power-up states, then the tester's thermometer code read at TPIN."""
+    """Normal-mode counts 0 to 16 from power-up states, then the sequencer's test run, the tester playing
+    only TEST, EVAL, CLK and ACT."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
     order = list(range(ROWS))
     for count in range(ROWS + 1):
         sequence.evaluate(order[:count], count, "count")
+
+    # clear, then the thermometer code, one row written in each reset phase after ACT has fallen
     sequence.set_test(1)
-    sequence.write([(row, 0) for row in range(ROWS)])
-    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    sequence.now = sequence.clock(LONG_RESET_CLOCKS, sequence.now + SETUP) + EVAL_PERIOD - EVAL_HIGH
     for count in range(ROWS + 1):
         evaluation = sequence.evaluate(order, count, "test")
         evaluation.node = "tpin"
         if count < ROWS:
-            # the next row is written in this reset phase, after ACT has fallen
-            sequence.now = evaluation.start + EVAL_HIGH + ACT_RELEASE + WRITE_AFTER_ACT
-            sequence.write([(count, 1)])
-            sequence.now = evaluation.start + EVAL_PERIOD
-    sequence.set_test(0)
-    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
-    sequence.evaluate(order, ROWS, "recovery")
+            sequence.clock(TEST_CLOCKS, evaluation.start + EVAL_HIGH + TEST_CLOCK_AFTER)
+
+    # mux steps and recovery with every weight one
+    for kind in ("mux_vcm", "mux_vrz", "mux_nb", "recovery"):
+        sequence.evaluate(order, ROWS, kind).node = "tpin"
+
+    # clear and arm in the second long reset phase, then the injection unit alone
+    last = sequence.evaluations[-1]
+    first_edge = last.start + EVAL_HIGH + last.act_release + TEST_CLOCK_AFTER
+    sequence.now = sequence.clock(LONG_RESET_CLOCKS, first_edge) + EVAL_PERIOD - EVAL_HIGH
+    sequence.evaluate(order, 1, "injection").node = "tpin"
     return sequence
 
 
@@ -217,13 +234,17 @@ def sources(name):
     lines.append("xinv_sample SAMPLE_N SAMPLE VBENCH 0 sg13g2_inv_1")
     if not LOGIC[name]:
         lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
-    # A small charge on one side at t = 0, with every supply still at zero, decides how each cell powers up.
+    # The benches with logic start from the operating point at full supply, each cell held on one side while it
+    # is solved. The mismatch bench ramps its supplies, and a small charge on one side at t = 0 decides how each
+    # cell powers up.
     states = power_up_states() if name == "column" else [1] * ROWS
     prefix = "xdut." if LOGIC[name] else ""
-    nudges = [f"v({prefix}xrow{row}.{'q' if state else 'qb'})={NUDGE}" for row, state in enumerate(states)]
+    level = HELD if LOGIC[name] else NUDGE
+    nudges = [f"v({prefix}xrow{row}.{'q' if state else 'qb'})={level}" for row, state in enumerate(states)]
     lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, ROWS, 4)]
     sweep = [evaluation for evaluation in sequence.evaluations if evaluation.kind == "count"]
-    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u")
+    ramp = "" if LOGIC[name] else f" ramp={RAMP * 1e6:.6g}u"
+    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u{ramp}")
     lines.append(f".param power_from={sweep[0].start * 1e6:.6g}u power_to={(sweep[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
     return "\n".join(lines) + "\n"
 

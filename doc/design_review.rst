@@ -19,8 +19,9 @@ run that now covers it. Where the covering part is not built yet, the case stand
      - high
      - The tester drives ACT with the normal timing in both modes. INJ is the armed bit AND ACT0, so its edge comes
        at t0.
-     - testmode bench: thermometer code written in the reset phases, ACT with normal timing, counts 0 to 16 read at
-       TPIN (row ``test_mode``). The injection step needs the sequencer, which is pending.
+     - testmode bench: the sequencer writes the thermometer code in the reset phases while the tester drives ACT
+       with the normal timing, and counts 0 to 16 are read at TPIN (row ``test_mode``). The injection evaluation
+       reads one LSB below count 0 (row ``test_injection``).
    * - The ADC hold and the fall of ACT shared one edge. At count 16 the fall puts about 121 fC on the column line and
        moves VOUT by about 2.4 LSB within tens of picoseconds.
      - high
@@ -31,8 +32,9 @@ run that now covers it. Where the covering part is not built yet, the case stand
        compensation for about 3 us. NB starved the tail and every later tile on the shared bias.
      - medium
      - VRZ and NB reach the mux only through source followers that draw current from the TEST line.
-     - testmode bench ends with TEST low and one normal evaluation that must match the normal-mode count 16
-       (``testmode.recovery_lsb``). The four mux steps need the sequencer, which is pending.
+     - testmode bench: the sequencer steps the mux onto VCM, VRZ and NB, each read at TPIN against its follower's
+       output (row ``test_mux``), then one evaluation on VOUT must match the normal-mode count 16 (row
+       ``test_recovery``).
    * - The offset row bound only at the typical corner, and no row saw the unit capacitors' mismatch, because at
        count 0 no plate moves.
      - medium
@@ -70,7 +72,9 @@ run that now covers it. Where the covering part is not built yet, the case stand
      - high
      - The tester holds EVAL low for 20 CLK cycles after TEST rises and after count 16, and the sequencer counts EVAL
        edges. The testmode bench checks that the injection reads one LSB.
-     - Not built yet: the sequencer and its injection check are in ``signoff/pending`` with this rule.
+     - column_ctrl counts EVAL's falling edges in a register of its own and writes the clears in the two long reset
+       phases. The logic bench checks the weights after each clear and the injection count, and the testmode bench
+       reads the injection at TPIN (row ``test_injection``).
    * - The test_mode row could pass with a dead mux, because it never said where the test-mode output is measured.
        VOUT still gives every count while TPIN floats.
      - medium
@@ -92,14 +96,18 @@ run that now covers it. Where the covering part is not built yet, the case stand
      - medium
      - The test sequence runs counts 0 to 16, the mux steps with every weight one, the recovery evaluation on VOUT
        against normal count 16, then clears and arms for the injection step, then TDONE.
-     - Not built yet: the sequencer, the testmode bench's recovery and injection checks and the logic bench's check
-       of the order of the steps are in ``signoff/pending`` (sequencer, testmode-injection, testmode-mux-steps).
+     - testmode bench (rows ``test_recovery`` and ``test_injection``). The logic bench checks every step in order
+       against the model: the mux select and TPIN at each hold, the thermometer code after each reset phase, both
+       clears, TDONE and the write port's return (row ``logic_bench``). The planted slip
+       ``tests/faults/mux_step_slip.patch`` (mux steps one evaluation late) fails it.
    * - The planned model knew nothing of the reset phase, injection or the mux, so a chip simulation whose ADC holds
        late would pass on the model and fail on silicon.
      - medium
      - The model takes EVAL, INJ and the mux select. With EVAL low its output returns to VCM plus offset from EVAL's
        fall, INJ adds one unit and TPIN follows the mux.
-     - Not built yet: the model and its bench (row ``model_agreement``) are in ``signoff/pending``.
+     - model bench (row ``model_agreement``): block runs give gain, offset, settling, the reset return, the mux
+       levels and the noise estimate, and the model in Icarus is compared with the transistor column at the hold for
+       counts 0 to 16 and the injection evaluation. The logic bench runs the whole test sequence on the model.
    * - INL and both phase margins could be signed off on the schematic core, though the specification asks for them
        with the core extracted.
      - medium
@@ -112,11 +120,12 @@ run that now covers it. Where the covering part is not built yet, the case stand
        extracted from the drawn core and never see a patched subcircuit.
      - medium
      - The Rz replica fault patches both ``spice/rz_bias.sp`` and ``layout/core.py``, and its build redraws the core.
-       The fault that moves a model figure will sit in a block that stays schematic.
+       The fault that moves a model figure sits in cim_row, which stays schematic.
      - ``tests/faults/replica_full_size.patch`` in ``signoff/column.toml``, with the core's layout key in place:
        ``phase_margin_adc`` falls to 32 degrees at tt on the extracted core. The layout alone carries
        ``tests/faults/pair_drains_crossed.patch`` (the input pair's drains crossed), which lvs in
-       ``signoff/core.toml`` catches.
+       ``signoff/core.toml`` catches. ``tests/faults/row_unit_long.patch`` draws the row's unit 2.5 um long, which
+       moves the model's gain and fails ``lsb_typical``.
    * - The plan's 0.15 pF bound on the first-stage output (X) lets the reset-phase margin in test mode fall to about
        48 degrees at ff_hot, where Rz is near 285 kOhm and MZ2 is off. The MZ n-well, tied to X, adds a junction to
        the substrate that neither the MOS model nor the extraction holds.
@@ -134,12 +143,13 @@ run that now covers it. Where the covering part is not built yet, the case stand
      - high
      - The transient benches take IBIAS from a PMOS mirror (``benches/bias_source.sp``) whose reference ramps with
        the supplies, and ramp VCM with VDD.
-     - column bench at ff, 1.08 V and 70 C (the crossing where it had stopped) runs through, and the column,
-       testmode, tpin_step and mismatch benches at the five corners in CI. The extracted core brought new stops
-       at the bench's edges. The reference leg on its own supply and 1 pF on VCM, IBIAS and the mirror's gate line
-       carry the column and testmode benches through at four corners. At ss_cold both still stop 74 ns into the
-       ramp, and those rows are open in ``signoff/pending`` (notes "Time step too small at the bias pin" and "Time
-       step too small at VCM with the extracted core").
+     - column bench at ff, 1.08 V and 70 C (the crossing where it had stopped) runs through, and the tpin_step and
+       mismatch benches ramp their supplies at the five corners in CI. The extracted core and then the test
+       sequencer's registers brought new stops at the bench's edges and in the ramp. The column and testmode
+       benches now start from the operating point at full supply, and the column bench runs at all five corners.
+       The testmode bench still stops at some corners, and its rows are open in ``signoff/pending`` (notes "Time
+       step too small at VCM with the extracted core" and "Time step too small at the logic's edges with the test
+       sequencer").
    * - In test mode a full-scale step at TPIN undershot its final value by 0.1 to 0.15 V, against about 10 mV in
        normal mode, and no row watched test-mode settling.
      - medium

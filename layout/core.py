@@ -367,14 +367,20 @@ label("m3", "VOUT", vout_x, 8.0)
 # one TopMetal1 comb with a single TopVia2 to the column line.
 # The first unit of rows 3 and 4 joins the dummy ring. The wiring between COL and VOUT adds about
 # 2.5 units to Cf, so 46 units give the step of 48 (column 2 sits 2.95 um from column 1 to keep
-# the TopMetal1 space to those two dummies' contacts).
+# the TopMetal1 space to those two dummies' contacts). The first unit of row 5 is 1.4 um square,
+# centred on its grid position, and takes the last percent of the step's shortfall.
 TRIMMED_ROWS = (3, 4)
+SMALL_UNIT, SMALL_SIZE = (5, 1), 1.4
 ARRAY_X, ARRAY_Y = 50.5, 0.0
 COLUMN_X = [0.0, 2.95, 5.9] + [5.9 + 2.6 * i for i in range(1, 7)] + [5.9 + 2.6 * 6 + 2.95]
 ROW_Y = [3.45 * i for i in range(8)]
-for y in ROW_Y:
-    for x in COLUMN_X:
-        place("cmim", ARRAY_X + x, ARRAY_Y + y, w="2u", l="2u")
+for row, y in enumerate(ROW_Y):
+    for column, x in enumerate(COLUMN_X):
+        if (row, column) == SMALL_UNIT:
+            inset = (2.0 - SMALL_SIZE) / 2
+            place("cmim", ARRAY_X + x + inset, ARRAY_Y + y + inset, w=f"{SMALL_SIZE}u", l=f"{SMALL_SIZE}u")
+        else:
+            place("cmim", ARRAY_X + x, ARRAY_Y + y, w="2u", l="2u")
     rect("m5", ARRAY_X - 0.6, ARRAY_Y + y - 0.6, ARRAY_X + COLUMN_X[-1] + 2.6, ARRAY_Y + y + 2.6)
 for y in ROW_Y[:-1]:
     for x in (COLUMN_X[0], COLUMN_X[-1]):

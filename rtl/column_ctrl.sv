@@ -1,4 +1,4 @@
-// Row decoder, write timing, reset switch and test mux decode of the Tansum column.
+// Row decoder, write timing, reset switch, test mux decode and test sequencer of the Tansum column.
 module column_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,13 +21,78 @@ module column_ctrl (
   output logic        tdone
 );
 
-  // TEST SEQUENCER STATE
-  logic [1:0] mux_step;     // VOUT, VCM, VRZ, NB
-  logic       inject_armed;
+  // TEST SEQUENCER
+  // The tester runs evaluations 0 to 16 as counts 0 to 16, then one each on VCM, VRZ and NB,
+  // the recovery at count 16 and the injection. CLK idles while EVAL is high, so the
+  // evaluations are counted on EVAL's falling edge.
+  localparam logic [4:0] FIRST_MUX_STEP = 5'd17;
+  localparam logic [4:0] RECOVERY       = 5'd20;
+  localparam logic [4:0] INJECTION      = 5'd21;
+  localparam logic [4:0] DONE           = 5'd22;
 
-  assign mux_step     = 2'd0;
-  assign inject_armed = 1'b0;
-  assign tdone        = 1'b0;
+  typedef enum logic [1:0] {CLEAR, THERMOMETER, CLEAR_AND_ARM, ARMED} step_t;
+
+  logic       sequencer_reset_n;
+  logic [4:0] evaluations;    // EVAL falls since TEST rose
+  step_t      step;
+  logic [4:0] next_row;       // rows written in this step
+  logic       rows_done;
+  logic       sequencer_write;
+  logic       sequencing;
+  logic [1:0] mux_step;       // VOUT, VCM, VRZ, NB
+
+  always_comb sequencer_reset_n = rst_n & test;
+
+  always_ff @(negedge eval or negedge sequencer_reset_n) begin
+    if (!sequencer_reset_n)
+      evaluations <= 5'd0;
+    else if (evaluations != DONE)
+      evaluations <= evaluations + 5'd1;
+  end
+
+  // A row of the thermometer code is written once the evaluation before it has ended,
+  // in the reset phase after ACT has fallen, where the tester gives the clock.
+  assign rows_done = next_row[4];
+
+  always_comb begin
+    case (step)
+      CLEAR, CLEAR_AND_ARM: sequencer_write = !rows_done;
+      THERMOMETER:          sequencer_write = !rows_done && next_row != evaluations;
+      default:              sequencer_write = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge sequencer_reset_n) begin
+    if (!sequencer_reset_n) begin
+      step     <= CLEAR;
+      next_row <= 5'd0;
+    end else if (sequencer_write) begin
+      next_row <= next_row + 5'd1;
+    end else begin
+      case (step)
+        CLEAR: begin
+          step     <= THERMOMETER;
+          next_row <= 5'd0;
+        end
+        THERMOMETER: if (evaluations == INJECTION) begin
+          step     <= CLEAR_AND_ARM;
+          next_row <= 5'd0;
+        end
+        CLEAR_AND_ARM: step <= ARMED;
+        default: ;
+      endcase
+    end
+  end
+
+  assign tdone      = evaluations == DONE;
+  assign sequencing = test & ~tdone;
+
+  always_comb begin
+    if (evaluations >= FIRST_MUX_STEP && evaluations < RECOVERY)
+      mux_step = 2'(evaluations - FIRST_MUX_STEP + 5'd1);
+    else
+      mux_step = 2'd0;
+  end
 
   // WRITE PORT
   logic       write_cycle;
@@ -41,6 +106,10 @@ module column_ctrl (
       write_cycle <= 1'b0;
       row         <= 4'd0;
       data        <= 1'b0;
+    end else if (sequencing) begin
+      write_cycle <= sequencer_write & ~eval;
+      row         <= next_row[3:0];
+      data        <= step == THERMOMETER;
     end else begin
       write_cycle <= we & ~eval;
       row         <= waddr;
@@ -85,7 +154,7 @@ module column_ctrl (
   assign sel   = test ? 4'b0001 << mux_step : 4'b0000;
   assign selb  = ~sel;
   assign testb = ~test;
-  assign inj   = inject_armed & act0;
+  assign inj   = step == ARMED && evaluations == INJECTION && act0;
 
 endmodule
 

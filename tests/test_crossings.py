@@ -1,15 +1,13 @@
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import crossings_figures as crossings
+import measure
 
-import crossings_figures as crossings  # noqa: E402
-import measure  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2

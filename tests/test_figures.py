@@ -1,14 +1,12 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import figures
+import measure
+import stimulus
 
-import figures  # noqa: E402
-import measure  # noqa: E402
-import stimulus  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
@@ -70,6 +68,17 @@ def test_inl_needs_two_counts():
         measure.inl([3, 3], [0.5, 0.6])
 
 
+def test_inl_residuals_of_a_single_bent_point():
+    counts = list(range(17))
+    volts = ideal(counts)
+    volts[8] -= 0.5 * LSB
+    residuals = measure.inl_residuals(counts, volts)
+    assert residuals[8] == pytest.approx(0.5 * 16 / 17, rel=1e-6)
+    assert residuals[0] == pytest.approx(-0.5 / 17, rel=1e-6)
+    assert sum(residuals) == pytest.approx(0, abs=1e-9)
+    assert max(map(abs, residuals)) == pytest.approx(measure.inl(counts, volts))
+
+
 def test_count_misses_use_half_a_step():
     counts = list(range(17))
     volts = ideal(counts)
@@ -103,9 +112,11 @@ def test_figure_refuses_a_non_number():
 
 # BENCH FIGURES FROM SYNTHETIC WAVEFORMS
 
-def waveform(evaluations, hold, vout=None, tpin=None, vcm=0.75):
+def waveform(evaluations, hold, vout=None, tpin=None, vcm=0.75, extra=None):
     """A piecewise-constant record that holds each evaluation's levels around its sampling moments."""
+    extra = extra or {}
     columns = {"time": [], "v(hold)": [], "v(vout)": [], "v(tpin)": [], "v(vcm)": []}
+    columns.update({name: [] for name in extra})
     for evaluation in evaluations:
         level = hold(evaluation)
         settle = vout(evaluation) if vout else level
@@ -117,6 +128,8 @@ def waveform(evaluations, hold, vout=None, tpin=None, vcm=0.75):
             columns["v(vout)"].append(out)
             columns["v(tpin)"].append(pin)
             columns["v(vcm)"].append(vcm)
+            for name, level_of in extra.items():
+                columns[name].append(level_of(evaluation))
     return columns
 
 
@@ -172,19 +185,96 @@ def test_mismatch_offset_is_signed():
     assert found["inl_lsb"] == pytest.approx(0, abs=1e-9)
 
 
+# A test run that the sequencer gets right: followers 0.45 V above VRZ (0.35 V) and NB (0.55 V),
+# TDONE rising after the injection's hold.
+FOLLOWERS = {"v(xdut.vrz)": 0.35, "v(xdut.nb)": 0.55, "v(xdut.xmux.frz)": 0.80, "v(xdut.xmux.fnb)": 1.00}
+PIN_OF_STEP = {"mux_vcm": 0.75, "mux_vrz": 0.80, "mux_nb": 1.00}
+
+
+def sequencer_record(sequence, pin_errors=None, step_errors=None, injected=1.0, done=None):
+    pin_errors, step_errors = pin_errors or {}, step_errors or {}
+    last = sequence.evaluations[-1]
+
+    def level(evaluation):
+        return 0.75 - LSB * evaluation.expected
+
+    def pin(evaluation):
+        if evaluation.kind in PIN_OF_STEP:
+            return PIN_OF_STEP[evaluation.kind] + step_errors.get(evaluation.kind, 0.0)
+        if evaluation.kind == "injection":
+            return 0.75 - LSB * injected
+        return level(evaluation) - LSB * pin_errors.get(evaluation.expected, 0.0)
+
+    extra = {name: (lambda evaluation, value=value: value) for name, value in FOLLOWERS.items()}
+    extra["v(tdone)"] = done or (lambda evaluation: 0.0)
+    columns = waveform(sequence.evaluations, level, tpin=pin, extra=extra)
+    if done is None:
+        # TDONE rises once the injection evaluation has ended
+        columns["time"].append(last.read + 1e-6)
+        for name in columns:
+            if name != "time":
+                columns[name].append(VDD if name == "v(tdone)" else columns[name][-1])
+    return columns
+
+
 @pytest.mark.parametrize("errors", [{3: 0.3, 11: -0.45}, {3: 0.45, 11: -0.3}])
 def test_testmode_takes_the_worst_count_either_way(errors):
     sequence = stimulus.testmode_sequence()
-
-    def pin(evaluation):
-        return 0.75 - LSB * (evaluation.expected + errors.get(evaluation.expected, 0.0))
-
-    columns = waveform(sequence.evaluations, lambda evaluation: 0.75 - LSB * evaluation.expected, tpin=pin)
-    found = values(figures.testmode(columns, VDD, sequence.evaluations))
+    found = values(figures.testmode(sequencer_record(sequence, pin_errors=errors), VDD, sequence.evaluations))
     assert found["error_lsb"] == pytest.approx(0.45)
     # the pin reads low when the count reads high
     assert found["error_signed_lsb"] == pytest.approx(-0.45 if errors[3] > 0.4 else 0.45)
     assert found["recovery_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["done_errors"] == 0
+
+
+@pytest.mark.parametrize("injected", [1.0, 2.0, 0.0])
+def test_testmode_injection_counts_in_lsb_below_count_zero(injected):
+    sequence = stimulus.testmode_sequence()
+    found = values(figures.testmode(sequencer_record(sequence, injected=injected), VDD, sequence.evaluations))
+    assert found["injection_lsb"] == pytest.approx(injected)
+
+
+@pytest.mark.parametrize("step_errors", [{"mux_vrz": 0.003, "mux_nb": -0.005}, {"mux_vrz": -0.005, "mux_nb": 0.003}])
+def test_testmode_mux_error_against_the_follower_either_way(step_errors):
+    sequence = stimulus.testmode_sequence()
+    found = values(figures.testmode(sequencer_record(sequence, step_errors=step_errors), VDD, sequence.evaluations))
+    assert found["mux_error_mv"] == pytest.approx(5.0)
+    assert found["vrz_shift_mv"] == pytest.approx(450 + step_errors["mux_vrz"] * 1e3)
+    assert found["nb_shift_mv"] == pytest.approx(450 + step_errors["mux_nb"] * 1e3)
+
+
+def test_testmode_misdecoded_mux_reads_another_node():
+    sequence = stimulus.testmode_sequence()
+    # NB's follower on the pin in the VRZ step
+    found = values(figures.testmode(sequencer_record(sequence, step_errors={"mux_vrz": 0.2}), VDD, sequence.evaluations))
+    assert found["mux_error_mv"] == pytest.approx(200.0)
+
+
+def test_testmode_recovery_against_normal_count_16():
+    sequence = stimulus.testmode_sequence()
+    columns = sequencer_record(sequence)
+    recovery = next(evaluation for evaluation in sequence.evaluations if evaluation.kind == "recovery")
+    for row, time in enumerate(columns["time"]):
+        if recovery.start <= time <= recovery.read:
+            columns["v(tpin)"][row] += 0.3 * LSB
+    assert values(figures.testmode(columns, VDD, sequence.evaluations))["recovery_lsb"] == pytest.approx(0.3)
+
+
+def test_testmode_done_late_or_early_counts():
+    sequence = stimulus.testmode_sequence()
+    never = sequencer_record(sequence, done=lambda evaluation: 0.0)
+    assert values(figures.testmode(never, VDD, sequence.evaluations))["done_errors"] == 1
+    always = sequencer_record(sequence, done=lambda evaluation: VDD)
+    assert values(figures.testmode(always, VDD, sequence.evaluations))["done_errors"] == len(sequence.evaluations)
+
+
+def test_testmode_without_the_injection_fails():
+    sequence = stimulus.testmode_sequence()
+    columns = sequencer_record(sequence)
+    evaluations = [evaluation for evaluation in sequence.evaluations if evaluation.kind != "injection"]
+    with pytest.raises(measure.MeasureError):
+        figures.testmode(columns, VDD, evaluations)
 
 
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):

@@ -12,8 +12,8 @@ RULES = ROOT / "layout" / "rules"
 sys.path.insert(0, str(CASES))
 sys.path.insert(0, str(RULES))
 
-import own_rules_layouts as layouts  # noqa: E402
-import run_own  # noqa: E402
+import own_rules_layouts as layouts
+import run_own
 
 LATCHUP = RULES / "latchup.drc"
 WIDE_SPACE = RULES / "wide_space.drc"

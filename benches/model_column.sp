@@ -1,0 +1,64 @@
+Tansum core and rows for the model: weights from power-up states, no logic
+.include adc_load.sp
+.include bias_source.sp
+.include model_stimulus.inc
+
+* Newton's voltage tolerance at 10 uV, as in the other long transients.
+.option vntol=1e-5
+
+* SUPPLIES
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
+vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
+vact VACT 0 pwl(0 0 {ramp} {vdd})
+vref VREF 0 {vdd}
+xbias IBIAS VDD VREF 0 bias_source
+vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
+xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
+xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
+
+* ROWS
+* Every weight comes from the power-up state set in the stimulus, so the wordlines stay low.
+xrow0 0 VDD VDD ACT0 COL VDD 0 cim_row
+xrow1 0 VDD VDD ACT1 COL VDD 0 cim_row
+xrow2 0 VDD VDD ACT2 COL VDD 0 cim_row
+xrow3 0 VDD VDD ACT3 COL VDD 0 cim_row
+xrow4 0 VDD VDD ACT4 COL VDD 0 cim_row
+xrow5 0 VDD VDD ACT5 COL VDD 0 cim_row
+xrow6 0 VDD VDD ACT6 COL VDD 0 cim_row
+xrow7 0 VDD VDD ACT7 COL VDD 0 cim_row
+xrow8 0 VDD VDD ACT8 COL VDD 0 cim_row
+xrow9 0 VDD VDD ACT9 COL VDD 0 cim_row
+xrow10 0 VDD VDD ACT10 COL VDD 0 cim_row
+xrow11 0 VDD VDD ACT11 COL VDD 0 cim_row
+xrow12 0 VDD VDD ACT12 COL VDD 0 cim_row
+xrow13 0 VDD VDD ACT13 COL VDD 0 cim_row
+xrow14 0 VDD VDD ACT14 COL VDD 0 cim_row
+xrow15 0 VDD VDD ACT15 COL VDD 0 cim_row
+xinject INJ COL VDD 0 inj_cap
+
+* CORE
+* Normal mode, and the reset switch follows EVAL.
+xcore VCM COL VOUT VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL VDD 0 core
+xwire_vout VOUT 0 cparasitic c=20f
+xwire_ibias IBIAS 0 cparasitic c=50f
+
+* TEST MUX, OFF
+xmux VOUT VCM VRZ NB 0 0 0 0 0 VDD VDD VDD VDD TPIN VDD 0 test_mux
+xpin TPIN 0 cap_cmim w=36.5u l=36.5u                       $ 2 pF
+rtester TPIN 0 1G
+
+* LOADS
+xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
+
+.tran {tstep} {tstop}
+
+.control
+set num_threads=1
+save v(hold) v(vout) v(vcm)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model_column.dat v(hold) v(vout) v(vcm)
+quit
+.endc
+.end

@@ -1,0 +1,33 @@
+current_design column_ctrl
+
+# CLOCKS
+create_clock -name clk -period 1000 [get_ports clk]
+
+# EVAL is high for 8 us of every 10 us, and the test sequencer counts its falling edges.
+create_clock -name eval -period 10000 -waveform {0 8000} [get_ports eval]
+
+# The chip's logic launches EVAL from a rising edge of clk like every other input, so the two
+# clocks are timed together and EVAL gets the input delays as source latency.
+set_clock_latency -source -min 1 [get_clocks eval]
+set_clock_latency -source -max 5 [get_clocks eval]
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# DERATES
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# INPUTS
+set data_inputs [get_ports {rst_n test we waddr[*] wdata act0}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_input_delay -clock clk -min 1 $data_inputs
+set_input_delay -clock clk -max 5 $data_inputs
+
+# OUTPUTS
+# Wordlines and analog switches have no register behind them. They are given 10 ns of the cycle.
+set_load 0.02 [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -max 10 [all_outputs]

@@ -98,7 +98,8 @@ The sign-off command `signoff` must be on PATH. It judges every figure against t
 means that every failure is listed in `signoff/pending`.
 
 The build also needs ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn
-core), Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+core), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
+matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Use
 
@@ -109,6 +110,9 @@ core), Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | `make unit` | RTL bench in Icarus and the unit tests of the measurement scripts and own layout rules |
 | `make test` | everything CI runs: build, unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout-plot` | redraws `doc/core-layout.png` from the GDS |
+| `make model` | the model bench at the typical corner: block runs, the real-number model in Icarus and the transistor column |
+| `make flow` | column_ctrl through the kit's stock OpenROAD flow at the slow and fast corners, with its slack and routing figures |
+| `make datasheet` | redraws the datasheet's plots from the last whole sign-off run in `build/signoff/column` |
 
 One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner tt`.
 
@@ -117,12 +121,14 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the core and the top level `cim_column`; `cf_array.sp` is written by `cf_array.py` |
-| `rtl/` | column_ctrl in SystemVerilog, its Yosys script and the writer of its SPICE netlist |
+| `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode and test sequencer), its Yosys script and the writer of its SPICE netlist |
+| `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
+| `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
 | `layout/` | `core.py`, the klayout.db script that draws the core, `plot.py`, and the own rule scripts in `rules/` |
 | `benches/` | ngspice decks, the stimulus generator (`stimulus.py`, which writes the `*_stimulus.inc` files) and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | unit tests, the RTL bench, test inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | design review, crossing corners, own layout rules and notes on design failures |
+| `doc/` | the datasheet and its plots (`plots.py`), design review, crossing corners, own layout rules and notes on design failures |
 
 ## Core layout
 
@@ -140,34 +146,44 @@ Every other configuration simulates the extracted netlist wherever it instantiat
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt, ss_cold,
-ff_hot, sf_hot, fs_cold). Figures are printed under the names that the rows of `signoff/column.toml` use.
+Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt,
+ss_cold, ff_hot, sf_hot, fs_cold). The model, logic and flow benches are commands. Figures are printed under the
+names that the rows of `signoff/column.toml` use.
 
 | bench | what it runs | CPU at one corner |
 |---|---|---|
-| column | whole column from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 5 to 5.7 min |
-| testmode | counts 0 to 16 in normal mode, then the tester's thermometer code read at TPIN, then one normal evaluation after TEST falls | 5.5 to 6.5 min |
+| column | whole column with its synthesised control from the operating point: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | CPU_COLUMN |
+| testmode | counts 0 to 16 in normal mode from cell initial conditions, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | CPU_TESTMODE |
 | tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
 | mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 s a seed |
+| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | about 1 min |
 | ota | open-loop gain in a DC servo with the ADC load, and GBW | 1 s |
 | loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 1 s |
 | noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
+| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | a few s |
+| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | about 1 min wall, 5 min CPU |
 | own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
 | row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
 
-The CPU times are wall times of single-threaded ngspice runs in the CI run above, on an 8-core machine.
+The CPU times are those of single-threaded ngspice runs in the CI run above, on an 8-core machine.
 
-The transient benches (column, testmode, tpin_step, mismatch) ramp their supplies from zero over 0.2 us. IBIAS
-comes from a PMOS mirror (`benches/bias_source.sp`) whose reference leg sits on a supply of its own, so IBIAS can
-never rise above VDD, and VCM ramps with VDD through 10 kOhm. VCM, IBIAS and the mirror's gate line carry 1 pF of
-decoupling each. The column bench nudges each
-cell at power-up towards a seeded random state, and the testmode, tpin_step and mismatch benches towards a weight
-of one, by 0.3 V on one side at t = 0. The ADC's sampling switch opens 0.1 us before EVAL falls and ACT falls
-0.5 us after EVAL, so the held value never sees the release of the reset switch or of the plates. The kit's
-sg13_lv_nmos and sg13_lv_pmos subcircuits compute junction areas and perimeters from w and ng when as and ad are
-left at zero, and the extraction gives them for the core, so every transistor is simulated with its junctions.
-Long nets outside the core carry estimated wire loads (cparasitic) in the rows and the top level. The long
-transient benches loosen Newton's voltage tolerance to 10 uV, because at the default ngspice stopped with
-"timestep too small" at some corners. With the extracted core the column and testmode benches still stop 74 ns
-into the ramp at ss_cold, and their rows there are open in `signoff/pending` (see the notes "Time step too small
-at the bias pin" and "Time step too small at VCM with the extracted core" in doc/failures).
+The column and testmode benches start from the operating point at full supply, each cell held on one side while
+it is solved (the column bench towards a seeded random state, the testmode bench towards a weight of one). From a
+supply ramp ngspice stopped with "timestep too small" as VDD passed 0.25 to 0.4 V at several corners (note "Time
+step too small at the logic's edges with the test sequencer"). The mismatch, model and tpin_step benches ramp
+their supplies from zero over 0.2 us and show the core's start-up. IBIAS comes from a PMOS mirror
+(`benches/bias_source.sp`) whose reference leg sits on a supply of its own, so IBIAS can never rise above VDD, and
+VCM comes through 10 kOhm. VCM, IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling
+switch opens 0.1 us before EVAL falls and ACT falls 0.5 us after EVAL, so the held value never sees the release of
+the reset switch or of the plates. The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute junction areas and
+perimeters from w and ng when as and ad are left at zero, and the extraction gives them for the core, so every
+transistor is simulated with its junctions. Long nets outside the core carry estimated wire loads (cparasitic) in
+the rows and the top level.
+
+The long transient benches loosen Newton's voltage tolerance to 10 uV, and the column bench puts 1 TOhm from every
+node to ground, without which its operating point failed at ss_cold. Both benches limit the time step to 200 ns.
+The settling figure of the column bench carries a drift of VOUT through each evaluation that appears only with the
+operating-point start and the shunts (about 0.16 mV/us without the shunts, up to 0.3 mV/us with them), so it reads
+up to about 1.8 mV where a run from a supply ramp read 0.03 mV. The testmode bench runs through at tt and sf_hot.
+At ss_cold its operating point fails, and at ff_hot and fs_cold ngspice stops at a clock edge of the sequencer's
+first clear, so its rows are open in `signoff/pending` with the figures of the other two corners.
