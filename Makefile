@@ -60,8 +60,19 @@ unit: all rtl-test
 column: all
 	signoff sim signoff/column.toml column --corner tt
 
+# The configurations run side by side, since the column's long transients leave cores idle near their end.
+# Each log is printed whole once all have finished; a configuration that leaves no status fails.
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f $(BUILD)/logs/$$name.status; \
+	  { signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status; } & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit signoff
 

@@ -28,64 +28,66 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-25 (verdict `SIGNOFF OPEN`, 717 s for all of CI on 8 cores). "Where" names the corner or sample of the worst
-value over the corners where the row binds. signoff's status reads "on the schematic" because the rows, the logic
-and the mux are still schematic. The last column says how the core was simulated: every bench that instantiates
-the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's schematic
-alone.
+2026-12-25 (commit f256d85, verdict `SIGNOFF OPEN`, 1837 s for all of CI on 8 cores). "Where" names the corner or
+sample of the worst value over the corners where the row binds. signoff's status reads "on the schematic" because
+the rows, the logic and the mux are still schematic. The last column says how the core was simulated: every bench
+that instantiates the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's
+schematic alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| counts 0 to 16 not read within 0.5 LSB of their step | at most 0 |  |  |  |  |  | not measured | extracted |
-| cells whose stored weight differs from the written pattern | at most 0 |  |  |  |  |  | not measured | extracted |
-| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.722 | mV | tt | 24.722 | 24.722 | met on the schematic | extracted |
-| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 |  | LSB |  |  |  | not measured | extracted |
-| INL, stretch goal | at most 0.1 |  | LSB |  |  |  | not measured (stretch) | extracted |
-| distance from the final value 2 us after evaluation starts, worst count | at most 2 |  | mV |  |  |  | not measured | extracted |
-| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.059 | deg | ff_hot | 78.059 | 85.147 | met on the schematic | extracted |
-| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.801 | deg | ff_hot | 75.801 | 82.292 | met on the schematic | extracted |
+| counts 0 to 16 not read within 0.5 LSB of their step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| cells whose stored weight differs from the written pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.971 | mV | tt | 24.971 | 24.971 | met on the schematic | extracted |
+| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.000797 | LSB | ff_hot | 0.00022528 | 0.000797 | met on the schematic | extracted |
+| INL, stretch goal | at most 0.1 | 0.000797 | LSB | ff_hot | 0.00022528 | 0.000797 | met on the schematic (stretch) | extracted |
+| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 1.7644 | mV | fs_cold | 0.81023 | 1.7644 | met on the schematic | extracted |
+| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.104 | deg | ff_hot | 78.104 | 85.174 | met on the schematic | extracted |
+| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.849 | deg | ff_hot | 75.849 | 82.359 | met on the schematic | extracted |
 | OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
-| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8809 | mV | ff_hot, 3sigma of 30 samples | -2.2002 | 5.8809 | met on the schematic | extracted |
-| column power at 100 kHz evaluation rate | at most 5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic | extracted |
-| column power, stretch goal | at most 3.5 | 3.1325 | uW | tt | 3.1325 | 3.1325 | met on the schematic (stretch) | extracted |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8951 | mV | ff_hot, 3sigma of 30 samples | -2.1894 | 5.8951 | met on the schematic | extracted |
+| column power at 100 kHz evaluation rate | at most 5 | 3.1625 | uW | tt | 3.1625 | 3.1625 | met on the schematic | extracted |
+| column power, stretch goal | at most 3.5 | 3.1625 | uW | tt | 3.1625 | 3.1625 | met on the schematic (stretch) | extracted |
 | test-mode output against normal-mode output, worst count | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
-| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 386.91 | uV | tt | 364.8 | 429 | measured on the schematic (stretch) | extracted |
-| real-number model against the transistors' output, worst count | at most 3 |  | mV |  |  |  | not measured |  |
-| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |  |
-| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |  |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |  |
-| router DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |  |
+| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 387.46 | uV | tt | 365.29 | 429.73 | measured on the schematic (stretch) | extracted |
+| real-number model against the transistors' output, worst count | at most 3 | 0.052458 | mV | sf_hot | 0.020607 | 0.052458 | met on the schematic | extracted |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |  |
+| unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |  |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 489.05 | ns | tt | 489.05 | 489.05 | met |  |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1112 | ns | tt | 0.1112 | 0.1112 | met |  |
+| router DRC violations and unrouted nets | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.164 | deg | ff_hot | 67.164 | 70.243 | met on the schematic | extracted |
-| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 |  | mV |  |  |  | not measured | extracted |
-| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.015569 | LSB | sf_hot sample 9 | 0.00042894 | 0.015569 | met on the schematic | extracted |
-| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -2.1736 | % | ff_hot, 3sigma of 30 samples | -2.1736 | -0.14951 | missed on the schematic | extracted |
+| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | -0.0018339 | mV | tt | -0.0018339 | 0.001509 | met on the schematic | extracted |
+| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.015543 | LSB | sf_hot sample 9 | 0.00043174 | 0.015543 | met on the schematic | extracted |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -1.1946 | % | ff_hot, 3sigma of 30 samples | -1.1946 | 0.87215 | met on the schematic | extracted |
 | first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
-| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3253 | mV | ss_cold | 0.041 | 0.3253 | met on the schematic | extracted |
+| closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 0.99365 |  | ff_hot | 0.99365 | 1.0032 | met on the schematic | extracted |
+| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 |  | LSB |  |  |  | not measured | extracted |
+| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 |  | mV |  |  |  | not measured | extracted |
+| holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 |  |  |  |  |  | not measured | extracted |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3504 | mV | ss_cold | 0.043 | 0.3504 | met on the schematic | extracted |
 
-Eight rows read "not measured" because the column and testmode benches stop 74 ns into the supply ramp at ss_cold
-(see the note "Time step too small at VCM with the extracted core"). At the other four corners of the same run
-they are met:
+Five rows read "not measured" because the testmode bench stops in ngspice at ss_cold (its operating point), ff_hot
+and fs_cold (a clock edge of the sequencer's first clear), see the note "Time step too small at the logic's edges
+with the test sequencer". At the two corners where it runs through they are met:
 
-| Row | tt | ff_hot | sf_hot | fs_cold | Unit |
-|---|---|---|---|---|---|
-| count errors (function) | 0 | 0 | 0 | 0 | |
-| weight errors (memory) | 0 | 0 | 0 | 0 | |
-| INL, core extracted | 0.00053 | 0.00081 | 0.00028 | 0.00043 | LSB |
-| settling, 2 us after t0 | 0.028 | 0.021 | 0.010 | 0.012 | mV |
-| held count 16, ACT released early | -0.0023 | -0.0006 | -0.0008 | 0.0015 | mV |
-| test-mode error at TPIN | 0.023 | 0.025 | 0.026 | 0.019 | LSB |
-| recovery after test mode | 0.00010 | 0.00022 | 0.00024 | 0.00020 | LSB |
+| Row | tt | sf_hot | Unit |
+|---|---|---|---|
+| test-mode error at TPIN (test_mode) | 0.022 | 0.026 | LSB |
+| recovery after the mux steps (test_recovery) | 0.010 | 0.014 | LSB |
+| injection step (test_injection) | 0.998 | 0.998 | LSB |
+| TPIN against the mux inputs (test_mux) | 0.00001 | 0.00002 | mV |
+| TDONE errors (test_done) | 0 | 0 | |
 
-The gain error under mismatch misses the project's 2% at ff_hot by 0.17%, because Cf with its wiring leaves the
-step 1.1% under VDD/48 (note "Column line coupled to VOUT in the Cf array"). Both are open in `signoff/pending`.
-
-The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker, LVS,
-extraction (127.7 fF of wiring, 2903 um2), a reset-phase margin of 67.2 to 68.8 degrees at tt, ss_cold and ff_hot,
-no marker from the project's own LU.b and wide-line scripts, and the planted layout fault (crossed input-pair drains)
-caught by LVS. The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`.
-
+The settling figure carries a drift of VOUT through each evaluation that appears only when the column bench starts
+from its operating point (see Benches). The drawn core alone (`signoff run signoff/core.toml`, same CI run)
+passes: the kit's DRC deck with no marker, LVS, extraction, a reset-phase margin of 67.2 to 68.8 degrees at tt,
+ss_cold and ff_hot, no marker from the project's own LU.b and wide-line scripts, and the planted layout fault
+(crossed input-pair drains) caught by LVS. The crossing corners (`signoff/crossings.toml`, schematic) all pass;
+see `doc/crossings.md`. The three planted faults of the column (the Rz replica drawn full size, the row unit drawn
+2.5 um long, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` and
+`logic_bench`. The datasheet is `doc/datasheet.md`.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -135,9 +137,9 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 ![core layout](doc/core-layout.png)
 
 `layout/core.py` places the kit's PCells one at a time and draws the wires of the core (ota, rz_bias, cf_array and
-reset_switch), 2903 um2 in all (extraction in the CI run above). Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
+reset_switch), 2903 um2 in all. Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
 and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf (same extraction), so two grid
-positions are dummies and 46 units carry the feedback. The input pair is one four-finger device in ABBA order, the
+positions are dummies, 46 units carry the feedback and one of them is drawn 1.4 um square to trim the last percent. The input pair is one four-finger device in ABBA order, the
 mirror likewise, and MZ1, MZ2 and the replica's MZ diode sit in one row, each in a well of its own. X runs only on
 short risers. `signoff/core.toml` runs the kit's DRC deck, LVS and extraction on the core, the reset-phase margin on
 the core alone, and the project's own scripts for LU.b and the wide-line spacing rules (`doc/own-rules.md`).
@@ -152,8 +154,8 @@ names that the rows of `signoff/column.toml` use.
 
 | bench | what it runs | CPU at one corner |
 |---|---|---|
-| column | whole column with its synthesised control from the operating point: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | CPU_COLUMN |
-| testmode | counts 0 to 16 in normal mode from cell initial conditions, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | CPU_TESTMODE |
+| column | whole column with its synthesised control from the operating point: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 13 to 15 min |
+| testmode | counts 0 to 16 in normal mode from cell initial conditions, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 22 min (tt, sf_hot), 1 to 7 min where it stops |
 | tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
 | mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 s a seed |
 | model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | about 1 min |
@@ -165,7 +167,7 @@ names that the rows of `signoff/column.toml` use.
 | own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
 | row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
 
-The CPU times are those of single-threaded ngspice runs in the CI run above, on an 8-core machine.
+The CPU times of the column and testmode benches were measured on scratch runs of the same decks, ten at once on the 8-core machine; the others are wall times of single-threaded runs in the CI run above. The column and testmode benches set CI's wall time: the testmode run at tt is the longest single job.
 
 The column and testmode benches start from the operating point at full supply, each cell held on one side while
 it is solved (the column bench towards a seeded random state, the testmode bench towards a weight of one). From a

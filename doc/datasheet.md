@@ -1,0 +1,191 @@
+# Tansum column datasheet
+
+Tansum is a charge-domain compute-in-memory column for IHP SG13G2. It stores 16 binary weights in 6T cells and
+returns the dot product of those weights with 16 activation bits as an analog level for the chip's shared ADC.
+Each row whose weight and activation are both one lifts the bottom plate of one cap_cmim unit from 0 V to VDD,
+and a two-stage Miller charge amplifier with a feedback capacitor of about 48 units turns that charge into a step
+of VDD/48 per count at VOUT. At 1.2 V the output falls from 0.75 V at count 0 to 0.35 V at count 16.
+
+The amplifier's nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of the second stage,
+so Rz follows 1/gm2 and the compensation zero stays on the second pole at every corner. A test mode lets a
+production tester write known weights, fire a test-injection unit and read the output and the bias nodes at a
+tester pin, with no classifier running.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | |
+| IBIAS | input | 250 nA into the column | bias reference, from the chip's bias generator |
+| VCM | input | 0.75 V | amplifier reference and count-0 level |
+| CLK | input | 1 MHz, logic | write and sequencer clock, idle while EVAL is high |
+| EVAL | input | 100 kHz, 8 us high, logic | evaluation window |
+| ACT[15:0] | input | logic | activations, valid from t0 to 0.5 us after EVAL falls |
+| RST_N | input | logic, low active | logic reset |
+| WADDR[3:0], WDATA, WE | input | logic | weight write, one row per CLK while EVAL is low |
+| TEST | input | logic | test mode |
+| VOUT | output | 0.31 to 0.75 V | to the ADC, 1 pF sample load |
+| TPIN | output | analog | tester pin through the test mux, 2 pF |
+| TDONE | output | logic | test sequence finished |
+
+## Timing
+
+One evaluation takes 10 us. EVAL is high for 8 us and the activations arrive 0.5 us after it rises (t0).
+
+| event | time | note |
+|---|---|---|
+| EVAL rises | 0 | the reset switch across Cf opens at once |
+| ACT[15:0] valid (t0) | 0.5 us | plates of active rows rise, VOUT steps down |
+| VOUT settled to 2 mV | t0 + 2 us | |
+| ADC holds | 7.9 us | 0.1 us before EVAL falls |
+| EVAL falls | 8.0 us | the reset switch closes a gate delay later |
+| ACT[15:0] fall | 8.5 us | never before the ADC has held |
+| weight writes | EVAL low | one row per rising CLK edge, the wordline in the low half of the cycle |
+
+The ADC must hold before EVAL falls. When the reset switch closes it shares the column line's charge with VOUT,
+which moves VOUT by about 1.7 LSB at count 16, and the fall of ACT steps VOUT by up to 2.4 LSB. A write takes the
+address and data present 50 ns before the rising CLK edge and drives the wordline while CLK is low.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| IBIAS | | 250 | | nA |
+| VCM | | 0.75 | | V |
+| ADC sample load | | 1 | | pF |
+| TPIN load | | 2 | | pF |
+| evaluation rate | | 100 | | kHz |
+
+## Characteristics
+
+All figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`, commit f256d85, verdict
+`SIGNOFF OPEN`). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches) simulated from its
+extracted netlist, with the rows, write driver, injection unit, test mux and the synthesised control logic as
+schematics with estimated wire loads. "Schematic" means every block from its schematic. Noise is an estimate from
+.noise, because ngspice has no periodic noise analysis.
+
+| parameter | condition | min | typ (tt) | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| step per count | 1.2 V, 27 C | | 24.97 | | 24.5 to 25.5 | mV | extracted |
+| step per count | five corners | 22.47 | | 27.47 | | mV | extracted |
+| VOUT at count 0 | five corners | 0.7521 | 0.7526 | 0.7540 | | V | extracted |
+| INL, counts 0 to 16 | five corners, gain and offset removed | | 0.0005 | 0.0008 | 0.25 | LSB | extracted |
+| settling, 2 us after t0 | five corners, worst count | 0.81 | 0.88 | 1.76 | 2 | mV | extracted |
+| phase margin, ADC load | five corners | 78.1 | 81.2 | 85.2 | 55 | deg | extracted |
+| phase margin, mux and pin load | five corners | 75.8 | 79.4 | 82.4 | 55 | deg | extracted |
+| phase margin, reset phase | five corners, feedback factor one, pin load | 67.2 | 68.7 | 70.2 | 55 | deg | extracted |
+| OTA DC gain | five corners | 66.1 | 68.7 | 71.1 | 60 | dB | schematic |
+| output offset, mean and 3 sigma | five corners, 30 samples each | -2.19 | | 5.90 | 15 | mV | extracted |
+| INL under mismatch, counts 0, 8, 16 | five corners, every sample | | | 0.016 | 0.25 | LSB | extracted |
+| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -1.19 | | 0.87 | 2 | % | extracted |
+| column power | 1.2 V, 27 C, 100 kHz | | 3.16 | | 5 | uW | extracted |
+| output noise (estimate) | five corners | 365 | 387 | 430 | | uV rms | extracted |
+| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.002 | | 0.002 | 2.5 | mV | extracted |
+| test mode against normal mode | tt and sf_hot, worst count | | 0.022 | 0.026 | 0.5 | LSB | extracted |
+| injection step at TPIN | tt and sf_hot | 0.998 | 0.998 | | 0.75 to 1.25 | LSB | extracted |
+| recovery after the mux steps | tt and sf_hot | | 0.010 | 0.014 | 0.5 | LSB | extracted |
+| TPIN settling, count 16, test mode | five corners | 0.04 | 0.11 | 0.35 | 2 | mV | extracted |
+| model against transistors at the hold | five corners, counts 0 to 16 | | 0.031 | 0.052 | 3 | mV | model and extracted |
+
+The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The settling figure includes a drift of
+VOUT through each evaluation that appears only when the bench starts from its operating point. Runs from a supply
+ramp read 0.03 mV at 2 us, so the drift is taken to come from the simulation rather than the circuit. The testmode
+bench stops in ngspice at ss_cold, ff_hot and fs_cold, so its rows are measured at tt and sf_hot only and stay open.
+
+![held VOUT against count at the five corners](transfer.png)
+
+![INL against count at the five corners](inl.png)
+
+![VOUT at count 16, tt](settling.png)
+
+![loop gain and phase with the ADC load](loop-gain.png)
+
+![output noise density in evaluation](noise.png)
+
+## Test mode
+
+With TEST high the test sequencer in column_ctrl takes the write port and counts EVAL's falling edges. The tester
+drives only TEST, EVAL, CLK and ACT. After TEST rises it holds EVAL low for 20 CLK cycles, then runs evaluations
+with the normal timing and ACT all ones from t0 until 0.5 us after EVAL falls. In the reset phase of each of the
+first 16 evaluations it gives two CLK cycles, the first rising edge 0.3 us after EVAL falls. After the recovery
+evaluation it holds EVAL low for 20 CLK cycles again.
+
+| evaluation | sequencer | TPIN reads at the hold |
+|---|---|---|
+| before the first | 16 writes of zero | |
+| 0 to 16 | one more row written to one after each evaluation (thermometer code) | count k in evaluation k |
+| 17 | mux on VCM, every weight one | VCM |
+| 18 | mux on the VRZ follower | VRZ plus the follower shift |
+| 19 | mux on the NB follower | NB plus the follower shift |
+| 20 (recovery) | mux back on VOUT | count 16 |
+| before the next | 16 writes of zero, injection armed | |
+| 21 (injection) | INJ = armed AND ACT0 | one LSB below count 0 |
+| after | TDONE high, injection disarmed, write port back to the pins | |
+
+The test sequence is the same at every corner. The mux levels below come from the model bench's mux runs
+(schematic mux, extracted core) and set the tester's windows.
+
+| reading | tt | range over the five corners | unit |
+|---|---|---|---|
+| VRZ | 0.457 | 0.213 to 0.737 | V |
+| VRZ follower shift | 457 | 363 to 518 | mV |
+| NB | 0.281 | 0.214 to 0.338 | V |
+| NB follower shift | 480 | 406 to 538 | mV |
+| injection step | 1.00 | | LSB |
+
+## Real-number model
+
+model/cim_column_model.sv has the column's ports (IBIAS is left out) and contains the synthesisable column_ctrl,
+so a chip simulation runs the real write port, sequencer and mux decode. VDD and VCM are real inputs, and VOUT and
+TPIN are real outputs. For a count n, taken from the stored weights, ACT and INJ during EVAL high, it gives
+
+    VOUT = VCM + OFFSET - n * GAIN * VDD / 48 * (1 - settling(t - t0)) + noise
+
+where the settling is a slew at SLEW followed by a single pole of time constant TAU. When EVAL falls the output
+returns to VCM + OFFSET with RESET_TAU. TPIN follows the mux (VOUT, VCM, VRZ + VRZ_SHIFT, NB + NB_SHIFT) and is
+TPIN_IDLE (0 V) while TEST is low. The noise is one Gaussian draw per evaluation from SEED, of NOISE_RMS, and can
+be switched off with NOISE_ON.
+
+The model bench (`make model`, or `signoff sim signoff/column.toml model --corner C`) takes the parameters
+from block runs of the extracted core and the rows at the same corner. In the CI run above they were:
+
+| parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold | unit |
+|---|---|---|---|---|---|---|
+| GAIN | 0.9988 | 1.0032 | 0.9936 | 0.9986 | 0.9990 | |
+| OFFSET | 1.35 | 1.00 | 1.76 | 1.21 | 1.46 | mV |
+| TAU | 49.6 | 58.6 | 45.1 | 59.9 | 42.4 | ns |
+| SLEW | 0.857 | 0.906 | 0.960 | 0.859 | 0.860 | V/us |
+| RESET_TAU | 193 | 195 | 190 | 176 | 210 | ns |
+| NOISE_RMS | 387 | 365 | 430 | 411 | 370 | uV |
+| worst error at the hold | 0.031 | 0.028 | 0.037 | 0.052 | 0.021 | mV |
+
+The module's defaults are the typical figures.
+
+The model reproduces the held output, not the waveform. It leaves out the kick at t0 (tens of millivolts for a few
+nanoseconds), the undershoot of a full-scale step, the step when the reset switch closes and the disturbance when
+ACT is released, so a simulation must read VOUT at the ADC's hold instant.
+
+## Control logic
+
+column_ctrl is synthesised with Yosys to sg13g2 standard cells for the transistor benches, and placed and routed
+by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corners with a 5% derate.
+
+| figure | value |
+|---|---|
+| worst setup slack, slow and fast corners, 5% derate | 489.05 ns |
+| worst hold slack | 0.111 ns |
+| router DRC violations and unrouted nets | 0 |
+| cells (Yosys, for the transistor benches) | 141, 1292 transistors |
+
+A self-checking testbench runs column_ctrl inside the model through normal writes and evaluations and the whole
+test sequence, checking the mux select, TPIN, the thermometer code, both clears, TDONE and the write port's return
+at every step (no failure in the CI run). A reset test in Icarus finds no unknown output after reset.
+
+## Layout
+
+![core layout](core-layout.png)
+
+The core (OTA, replica bias, Cf array and reset switches) is drawn by layout/core.py. The rows, write driver,
+injection unit, test mux and control logic are not drawn yet.
