@@ -44,7 +44,8 @@ One evaluation takes 10 us. EVAL is high for 8 us and the activations arrive 0.5
 
 The ADC must hold before EVAL falls. When the reset switch closes it shares the column line's charge with VOUT,
 which moves VOUT by about 1.7 LSB at count 16, and the fall of ACT steps VOUT by up to 2.4 LSB. A write takes the
-address and data present 50 ns before the rising CLK edge and drives the wordline while CLK is low.
+address and data at the rising CLK edge (the benches present them 50 ns before it) and drives the wordline
+while CLK is low.
 
 ## Operating conditions
 
