@@ -28,7 +28,8 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-25 (commit f256d85, verdict `SIGNOFF OPEN`, 1837 s for all of CI on 8 cores). "Where" names the corner or
+2026-12-25 (commit f256d85, verdict `SIGNOFF OPEN`, 1837 s for all of CI on 8 cores). The last clean-clone CI
+run (commit 3a4b1c4) gave the same figures in 1781 s. "Where" names the corner or
 sample of the worst value over the corners where the row binds. signoff's status reads "on the schematic" because
 the rows, the logic and the mux are still schematic. The last column says how the core was simulated: every bench
 that instantiates the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's
