@@ -35,7 +35,6 @@ class Evaluation:
     expected: int
     kind: str
     act_release: float = ACT_RELEASE
-    node: str = "hold"
 
     @property
     def t0(self):
@@ -201,19 +200,18 @@ def testmode_sequence():
     sequence.now = sequence.clock(LONG_RESET_CLOCKS, sequence.now + SETUP) + EVAL_PERIOD - EVAL_HIGH
     for count in range(ROWS + 1):
         evaluation = sequence.evaluate(order, count, "test")
-        evaluation.node = "tpin"
         if count < ROWS:
             sequence.clock(TEST_CLOCKS, evaluation.start + EVAL_HIGH + TEST_CLOCK_AFTER)
 
     # mux steps and recovery with every weight one
     for kind in ("mux_vcm", "mux_vrz", "mux_nb", "recovery"):
-        sequence.evaluate(order, ROWS, kind).node = "tpin"
+        sequence.evaluate(order, ROWS, kind)
 
     # clear and arm in the second long reset phase, then the injection unit alone
     last = sequence.evaluations[-1]
     first_edge = last.start + EVAL_HIGH + last.act_release + TEST_CLOCK_AFTER
     sequence.now = sequence.clock(LONG_RESET_CLOCKS, first_edge) + EVAL_PERIOD - EVAL_HIGH
-    sequence.evaluate(order, 1, "injection").node = "tpin"
+    sequence.evaluate(order, 1, "injection")
     return sequence
 
 

@@ -157,7 +157,7 @@ run that now covers it. Where the covering part is not built yet, the case stand
        about 2.8 pF (pin, mux and Cf), about 0.55 V/us, while the first stage could slew Cc at about 1.25 V/us. X
        therefore runs up to within 40 mV of VDD during the slew and XM2 turns off. Only when the column line crosses
        VCM does the first stage start to pull X back down, and the output keeps falling for the 0.2 us this takes.
-       MZ1 stays in triode through the slew (Z follows X within 40 mV while X is high). TPIN is within 0.33 mV of
+       MZ1 stays in triode through the slew (Z follows X within 40 mV while X is high). TPIN is within 0.35 mV of
        its final value 2 us after the step at every corner, so the circuit is left as it is.
      - tpin_step bench at the five corners (row ``test_settling``, 2 mV at 2 us after t0): 0.04 to
-       0.33 mV in the CI run of 2026-12-25, extracted core.
+       0.35 mV in the CI run of 2026-12-25 (commit f256d85), extracted core.

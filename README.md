@@ -138,7 +138,7 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 ![core layout](doc/core-layout.png)
 
 `layout/core.py` places the kit's PCells one at a time and draws the wires of the core (ota, rz_bias, cf_array and
-reset_switch), 2903 um2 in all. Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
+reset_switch), 2903 um2 in all (extraction in the CI run above). Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
 and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf (same extraction), so two grid
 positions are dummies, 46 units carry the feedback and one of them is drawn 1.4 um square to trim the last percent. The input pair is one four-finger device in ABBA order, the
 mirror likewise, and MZ1, MZ2 and the replica's MZ diode sit in one row, each in a well of its own. X runs only on
