@@ -24,7 +24,9 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 LOGIC_PORTS := clk rst_n eval test we waddr[3:0] wdata act0 wl[15:0] pre_n wen din rst rstb \
 	sel[3:0] selb[3:0] testb inj tdone
 
-logic: $(BUILD)/logic/column_ctrl.sp
+STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+
+logic: $(BUILD)/logic/column_ctrl.sp $(BUILD)/logic/column_ctrl_cosim.vvp
 
 $(BUILD)/logic/column_ctrl.sp: rtl/column_ctrl.sv rtl/synth.tcl rtl/netlist_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -32,11 +34,22 @@ $(BUILD)/logic/column_ctrl.sp: rtl/column_ctrl.sv rtl/synth.tcl rtl/netlist_spic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist_spice.py $(BUILD)/logic/column_ctrl.v $(STDCELL_SPICE) --ports "$(LOGIC_PORTS)" -o $@
 
+# The gate-level netlist as the long benches run it in Icarus through d_cosim. The kit's cell Verilog draws
+# "sorry: ifnone" warnings, since its timing is not used.
+$(BUILD)/logic/column_ctrl_cosim.vvp: benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.sp
+	iverilog -g2012 -s column_ctrl_cosim -o $@ benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.v \
+	  $(STDCELL_VERILOG) 2> $(BUILD)/logic/iverilog.log || { cat $(BUILD)/logic/iverilog.log >&2; exit 1; }
+
+# The RTL's own bench, then the d_cosim wrapper of the gate netlist against the RTL, renamed so both can load.
 .PHONY: rtl-test
-rtl-test:
-	mkdir -p $(BUILD)/logic
+rtl-test: logic
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/column_ctrl_tb.vvp tests/rtl/column_ctrl_tb.sv rtl/column_ctrl.sv
 	vvp -n $(BUILD)/logic/column_ctrl_tb.vvp
+	sed 's/^module column_ctrl (/module column_ctrl_rtl (/' rtl/column_ctrl.sv > $(BUILD)/logic/column_ctrl_rtl.sv
+	iverilog -g2012 -s cosim_wrapper_tb -o $(BUILD)/logic/cosim_wrapper_tb.vvp tests/rtl/cosim_wrapper_tb.sv \
+	  benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.v $(BUILD)/logic/column_ctrl_rtl.sv $(STDCELL_VERILOG) \
+	  2> $(BUILD)/logic/cosim_wrapper_tb.log || { cat $(BUILD)/logic/cosim_wrapper_tb.log >&2; exit 1; }
+	vvp -n $(BUILD)/logic/cosim_wrapper_tb.vvp
 
 # LAYOUT
 .PHONY: layout

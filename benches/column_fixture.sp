@@ -1,22 +1,19 @@
 .include ../spice/cim_column.sp
-.include ../build/logic/column_ctrl.sp
+.include column_ctrl_cosim.sp
 .include adc_load.sp
 .include bias_source.sp
-
-* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
-* at a quiet bias node on some corners, where the bench's write inputs move.
-.option vntol=1e-5
+.include transient.inc
 
 * SUPPLIES
-* The column starts from its operating point at full supply. From a supply ramp ngspice stopped with "timestep
-* too small" as VDD passed 0.25 to 0.4 V, at the bias mirror; the mismatch and model benches show the core's
-* start-up from a ramp.
-vdd VDD 0 {vdd}
-vbench VBENCH 0 {vdd}
-vact VACT 0 {vdd}
+* Everything rises together from zero, as on the chip, and each cell powers up into the state that the stimulus
+* sets on one of its sides at t = 0.
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
+vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
+vact VACT 0 pwl(0 0 {ramp} {vdd})
+vcosim VDD_COSIM 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}
 xbias IBIAS VDD VREF 0 bias_source
-vcm VCM_SRC 0 0.75
+vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
 

@@ -4,8 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from measure import (MeasureError, count_misses, decode, figure, inl, nominal_lsb, read_wrdata,  # noqa: E402
+from measure import (MeasureError, count_misses, decode, drift, figure, inl, nominal_lsb, read_wrdata,  # noqa: E402
                      step_per_count, value_at, worst)
+import stimulus  # noqa: E402
 from stimulus import SEQUENCES  # noqa: E402
 
 
@@ -32,6 +33,11 @@ def column(columns, vdd, evaluations):
     settle = [abs(value_at(columns, "v(vout)", evaluation.settle) - value_at(columns, "v(vout)", evaluation.hold))
               for evaluation in sweep + readback]
 
+    # VOUT's slope from the settling instant to the hold. At count 0 no plate moves and the open reset switch
+    # holds nothing, so a slope there is a leak; at count 16 the switch holds 0.4 V.
+    def slope(evaluation):
+        return drift(columns, "v(vout)", evaluation.settle, evaluation.hold) * 1e-3
+
     early = of_kind(evaluations, "act_early")
     if len(early) != 1:
         raise MeasureError("one evaluation with the early ACT release is expected")
@@ -42,6 +48,8 @@ def column(columns, vdd, evaluations):
         figure("lsb_mv", step_per_count(counts, volts) * 1e3),
         figure("inl_lsb", inl(counts, volts)),
         figure("settle_mv", max(settle) * 1e3),
+        figure("drift_mv_per_us", slope(sweep[counts.index(0)])),
+        figure("drift16_mv_per_us", slope(sweep[counts.index(16)])),
         figure("zero_v", zero),
         figure("full_scale_v", full),
         figure("act_early_shift_mv", (held(columns, early[0]) - full) * 1e3),
@@ -108,7 +116,21 @@ def testmode(columns, vdd, evaluations):
     ]
 
 
-BENCHES = {"column": column, "mismatch": mismatch, "testmode": testmode}
+def logic_spice(columns, vdd, evaluations):
+    zero_runs = of_kind(evaluations, "count")
+    if [evaluation.expected for evaluation in zero_runs] != [0]:
+        raise MeasureError("one evaluation with no activation is expected as the count-0 reference")
+    zero = held(columns, zero_runs[0])
+    readback = of_kind(evaluations, "readback")
+    if {(evaluation.rows, evaluation.expected) for evaluation in readback} != {
+            ((row,), value) for row in stimulus.LOGIC_SPICE_ROWS for value in (0, 1)}:
+        raise MeasureError("each row must be read back once holding each value")
+    weight_errors = sum(decode(held(columns, evaluation), zero, nominal_lsb(vdd)) != evaluation.expected
+                        for evaluation in readback)
+    return [figure("weight_errors", int(weight_errors)), figure("zero_v", zero)]
+
+
+BENCHES = {"column": column, "mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice}
 
 
 def main(arguments):

@@ -61,6 +61,13 @@ def value_at(columns, name, time):
     return values[low] + share * (values[high] - values[low])
 
 
+def drift(columns, name, start, end):
+    """The vector's mean slope from start to end, in volts per second, positive when it rises."""
+    if not end > start:
+        raise MeasureError(f"a drift needs a window that ends after it starts, not {start:g} to {end:g} s")
+    return (value_at(columns, name, end) - value_at(columns, name, start)) / (end - start)
+
+
 def line_fit(counts, volts):
     """Least-squares line: (slope, intercept)."""
     if len(counts) != len(volts) or len(set(counts)) < 2:

@@ -2,10 +2,7 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 .include adc_load.sp
 .include bias_source.sp
 .include mismatch_stimulus.inc
-
-* Newton's voltage tolerance at 10 uV. At the default 1 uV the long transients stop with "timestep too small"
-* at a quiet bias node on some corners, where the bench's write inputs move.
-.option vntol=1e-5
+.include transient.inc
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

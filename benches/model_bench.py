@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,16 +8,13 @@ import stimulus  # noqa: E402
 from crossings_figures import mux  # noqa: E402
 from measure import MeasureError, figure, read_wrdata, value_at  # noqa: E402
 from model_figures import (agreement, gain_and_offset, model_holds, printed, reset_tau, settling_tau,  # noqa: E402
-                           slew_rate, spice_failures)
+                           slew_rate)
+from spice_run import BenchError, environment_of, ngspice, run  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 MODEL_FILES = [ROOT / "model" / "cim_column_model_tb.sv", ROOT / "model" / "cim_column_model.sv", ROOT / "rtl" / "column_ctrl.sv"]
 NOISE_PARTS = ["eval_uv", "reset_uv", "ktc_uv", "output_uv"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # STIMULUS
@@ -62,40 +58,6 @@ def order_parameter(order):
 
 # SIMULATORS
 
-def deck(source, folder, environment):
-    """The source deck with the corner's header and the bench's cells, its own includes made absolute."""
-    lines = source.read_text().split("\n")
-    body = [lines[0], f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"']
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-            place = folder / words[1] if (folder / words[1]).is_file() else source.parent / words[1]
-            if not place.is_file():
-                raise BenchError(f"{source.name} includes {words[1]}, which is neither in {folder} nor beside the deck")
-            line = f'.include "{place}"'
-        body.append(line)
-    path = folder / source.name
-    path.write_text("\n".join(body))
-    return path
-
-
-def run(command, folder, log):
-    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / log).write_text(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"{command[0]} stopped with exit code {done.returncode}; see {folder / log}")
-    return done.stdout
-
-
-def ngspice(source, folder, environment):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = deck(source, folder, environment)
-    text = run(["ngspice", "-b", path.name], folder, path.stem + ".log")
-    if failures := spice_failures(text):
-        raise BenchError(f"ngspice: {failures[0]}; see {folder / (path.stem + '.log')}")
-    return text
-
-
 def transistor_run(name, counts, inject, step, folder, environment):
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
@@ -120,15 +82,7 @@ def icarus(parameters, folder):
 def main():
     environment = os.environ
     try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        vdd = float(environment["SIGNOFF_VDD"])
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(environment[name]).is_file():
-                raise BenchError(f"{name} names no file")
-    except (KeyError, ValueError) as error:
-        print(f"model_bench: SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set ({error})",
-              file=sys.stderr)
-        return 1
+        folder, vdd = environment_of(environment)
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -2,9 +2,7 @@ Tansum core and rows for the model: weights from power-up states, no logic
 .include adc_load.sp
 .include bias_source.sp
 .include model_stimulus.inc
-
-* Newton's voltage tolerance at 10 uV, as in the other long transients.
-.option vntol=1e-5
+.include transient.inc
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

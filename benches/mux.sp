@@ -1,6 +1,7 @@
 Tansum test mux: VOUT, VCM, VRZ and NB in turn to TPIN with the pin load
 .include adc_load.sp
 .include bias_source.sp
+.include transient.inc
 .param ramp=0.2u
 
 * SUPPLIES AND REFERENCES

@@ -1,4 +1,5 @@
 Tansum 6T row: writes, holds through ACT edges and drives its plate
+.include transient.inc
 .param ramp=0.2u
 
 * SUPPLIES

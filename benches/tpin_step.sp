@@ -1,10 +1,8 @@
 Tansum count-16 step at TPIN in test mode
 .include adc_load.sp
 .include bias_source.sp
+.include transient.inc
 .param ramp=0.2u t0=6.5u
-
-* Newton's voltage tolerance at 10 uV, as in the other transient benches
-.option vntol=1e-5
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

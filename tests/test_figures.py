@@ -42,6 +42,21 @@ def test_outside_the_run_or_unknown_vector_fails():
         measure.value_at(columns, "v(tpin)", 1e-6)
 
 
+def test_drift_of_a_known_ramp_keeps_its_sign():
+    columns = {"time": [0.0, 1e-6, 2e-6], "v(vout)": [0.75, 0.7502, 0.7504]}
+    assert measure.drift(columns, "v(vout)", 0.5e-6, 1.5e-6) == pytest.approx(200.0)
+    columns["v(vout)"].reverse()
+    assert measure.drift(columns, "v(vout)", 0.5e-6, 1.5e-6) == pytest.approx(-200.0)
+
+
+def test_drift_needs_a_window_inside_the_run():
+    columns = {"time": [0.0, 1e-6], "v(vout)": [0.75, 0.75]}
+    with pytest.raises(measure.MeasureError):
+        measure.drift(columns, "v(vout)", 0.8e-6, 0.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift(columns, "v(vout)", 0.5e-6, 1.5e-6)
+
+
 # TRANSFER FIGURES
 
 def ideal(counts, step=LSB, zero=0.75):
@@ -168,6 +183,25 @@ def test_column_figures_catch_a_lost_weight_and_slow_settling():
     assert found["count_errors"] == 0
 
 
+@pytest.mark.parametrize("zero_rise, full_rise", [(0.054e-3, -3e-3), (-3e-3, 0.054e-3)])
+def test_column_drift_is_read_at_count_0_and_16_apart(zero_rise, full_rise):
+    sequence = stimulus.column_sequence()
+    rises = {0: zero_rise, 16: full_rise}
+
+    def level(evaluation):
+        return 0.75 - LSB * evaluation.expected
+
+    def earlier(evaluation):
+        # VOUT at the settling instant, below its held level when it rises through the window
+        return level(evaluation) - (rises.get(evaluation.expected, 0.0) if evaluation.kind == "count" else 0.0)
+
+    found = values(figures.column(waveform(sequence.evaluations, level, vout=earlier), VDD, sequence.evaluations))
+    window = 5.4
+    assert found["drift_mv_per_us"] == pytest.approx(zero_rise * 1e3 / window)
+    assert found["drift16_mv_per_us"] == pytest.approx(full_rise * 1e3 / window)
+    assert found["settle_mv"] == pytest.approx(3.0)
+
+
 def test_column_figures_catch_a_halved_gain():
     sequence = stimulus.column_sequence()
     columns = waveform(sequence.evaluations, lambda evaluation: 0.75 - 0.5 * LSB * evaluation.expected)
@@ -275,6 +309,32 @@ def test_testmode_without_the_injection_fails():
     evaluations = [evaluation for evaluation in sequence.evaluations if evaluation.kind != "injection"]
     with pytest.raises(measure.MeasureError):
         figures.testmode(columns, VDD, evaluations)
+
+
+def logic_record(sequence, lost=None):
+    def level(evaluation):
+        return 0.75 - LSB * (0 if evaluation is lost else evaluation.expected)
+
+    return waveform(sequence.evaluations, level)
+
+
+def test_logic_spice_reads_each_row_holding_each_value():
+    sequence = stimulus.logic_spice_sequence()
+    found = values(figures.logic_spice(logic_record(sequence), VDD, sequence.evaluations))
+    assert found == {"weight_errors": 0, "zero_v": pytest.approx(0.75)}
+
+
+def test_logic_spice_counts_a_lost_write():
+    sequence = stimulus.logic_spice_sequence()
+    lost = next(evaluation for evaluation in sequence.evaluations if evaluation.expected == 1)
+    found = values(figures.logic_spice(logic_record(sequence, lost), VDD, sequence.evaluations))
+    assert found["weight_errors"] == 1
+
+
+def test_logic_spice_needs_every_read():
+    sequence = stimulus.logic_spice_sequence()
+    with pytest.raises(measure.MeasureError):
+        figures.logic_spice(logic_record(sequence), VDD, sequence.evaluations[:-1])
 
 
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):

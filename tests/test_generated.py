@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
 import stimulus
@@ -40,3 +42,11 @@ def test_benches_without_logic_drive_both_reset_phases():
     text = stimulus.sources("mismatch")
     assert "xbuf_eval EVAL EVAL_SRC" in text
     assert "xinv_eval EVAL_N EVAL" in text
+
+
+def test_column_bench_lists_every_cell_of_the_logic():
+    config = tomllib.loads((ROOT / "signoff" / "column.toml").read_text())
+    listed = next(bench for bench in config["bench"] if bench["name"] == "column")["cell"]
+    netlist = (ROOT / "build" / "logic" / "column_ctrl.sp").read_text()
+    used = set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist, flags=re.M))
+    assert used and used <= set(listed)

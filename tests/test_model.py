@@ -224,23 +224,6 @@ def test_sequence_raises_rows_and_the_unit_at_t0():
     assert "tstep=5n" in text
 
 
-def test_deck_takes_the_header_and_resolves_includes(tmp_path):
-    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
-    (tmp_path / "model_stimulus.inc").write_text("* stimulus\n")
-    path = model_bench.deck(model_bench.BENCHES / "model_column.sp", tmp_path, environment)
-    lines = path.read_text().split("\n")
-    assert lines[0].startswith("Tansum")
-    assert lines[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
-    assert f'.include "{model_bench.BENCHES / "adc_load.sp"}"' in lines
-    assert f'.include "{tmp_path / "model_stimulus.inc"}"' in lines
-
-
-def test_deck_fails_on_a_missing_include(tmp_path):
-    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    with pytest.raises(model_bench.BenchError):
-        model_bench.deck(model_bench.BENCHES / "model_column.sp", tmp_path, environment)
-
-
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -250,11 +233,6 @@ def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert model_bench.main() == 1
-
-
-def test_failed_simulator_fails(tmp_path):
-    with pytest.raises(model_bench.BenchError):
-        model_bench.run(["false"], tmp_path, "false.log")
 
 
 # MODEL IN ICARUS

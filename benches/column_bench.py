@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import figures  # noqa: E402
+from measure import MeasureError, figure, read_wrdata  # noqa: E402
+from model_figures import printed  # noqa: E402
+from spice_run import BenchError, environment_of, ngspice  # noqa: E402
+from stimulus import SEQUENCES  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+
+
+def power(column_log, logic_log):
+    """Column power: the analog supply and the ACT lines from the column run, with column_ctrl in Icarus, plus the
+    logic's own supply from its transistor run over the same kind of cycles."""
+    analog = printed(column_log, ["analog_power_uw"])["analog_power_uw"]
+    logic = printed(logic_log, ["logic_power_uw"])["logic_power_uw"]
+    if analog <= 0 or logic < 0:
+        raise MeasureError(f"supply power must be drawn, not {analog} uW (analog) and {logic} uW (logic)")
+    return [figure("power_uw", analog + logic), figure("analog_power_uw", analog), figure("logic_power_uw", logic)]
+
+
+def main():
+    environment = os.environ
+    try:
+        folder, vdd = environment_of(environment)
+
+        # The logic's transistor run is short, so it goes beside the column run.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            column = pool.submit(ngspice, BENCHES / "column.sp", folder / "column", environment)
+            logic = pool.submit(ngspice, BENCHES / "logic_spice.sp", folder / "logic", environment)
+            column_log, logic_log = column.result(), logic.result()
+
+        columns = read_wrdata(folder / "column" / "column.dat")
+        lines = figures.column(columns, vdd, SEQUENCES["column"]().evaluations) + power(column_log, logic_log)
+    except (BenchError, MeasureError, ValueError) as error:
+        print(f"column_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+Tansum column_ctrl as transistors: writes into two rows, evaluations, reset switch edges
+.include ../build/logic/column_ctrl.sp
+.include adc_load.sp
+.include bias_source.sp
+.include transient.inc
+.include logic_spice_stimulus.inc
+
+* SUPPLIES
+* The logic draws from VLOGIC alone, so its current is measured apart from the column's.
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
+vlogic VLOGIC 0 pwl(0 0 {ramp} {vdd})
+vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
+vact VACT 0 pwl(0 0 {ramp} {vdd})
+vref VREF 0 {vdd}
+xbias IBIAS VDD VREF 0 bias_source
+vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
+xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
+xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
+
+* CONTROL
+xctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE VLOGIC 0 column_ctrl
+
+* ROWS
+* The first and the last row, so every address bit moves. The other wordlines carry a row's wire load.
+xrow0 WL0 BL BLB ACT0 COL VDD 0 cim_row
+xrow15 WL15 BL BLB ACT15 COL VDD 0 cim_row
+xwl1 WL1 0 cparasitic c=1.5f
+xwl2 WL2 0 cparasitic c=1.5f
+xwl3 WL3 0 cparasitic c=1.5f
+xwl4 WL4 0 cparasitic c=1.5f
+xwl5 WL5 0 cparasitic c=1.5f
+xwl6 WL6 0 cparasitic c=1.5f
+xwl7 WL7 0 cparasitic c=1.5f
+xwl8 WL8 0 cparasitic c=1.5f
+xwl9 WL9 0 cparasitic c=1.5f
+xwl10 WL10 0 cparasitic c=1.5f
+xwl11 WL11 0 cparasitic c=1.5f
+xwl12 WL12 0 cparasitic c=1.5f
+xwl13 WL13 0 cparasitic c=1.5f
+xwl14 WL14 0 cparasitic c=1.5f
+xwrite BL BLB PRE_N WEN DIN VDD 0 write_driver
+xinject INJ COL VDD 0 inj_cap
+
+* CORE AND MUX
+xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD 0 core
+xmux VOUT VCM VRZ NB TEST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TPIN VDD 0 test_mux
+xwire_vout VOUT 0 cparasitic c=20f
+xwire_ibias IBIAS 0 cparasitic c=50f
+
+* LOADS
+xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
+xpin TPIN 0 cap_cmim w=36.5u l=36.5u
+
+.tran 200n {tstop}
+.meas tran ilogic avg i(vlogic) from={power_from} to={power_to}
+.meas tran logic_current_na param='-ilogic*1e9'
+.meas tran logic_power_uw param='-ilogic*vdd*1e6'
+
+.control
+set num_threads=1
+save v(hold) i(vlogic)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata logic_spice.dat v(hold)
+quit
+.endc
+.end

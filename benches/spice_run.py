@@ -1,0 +1,69 @@
+import subprocess
+from pathlib import Path
+
+from model_figures import spice_failures
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class BenchError(Exception):
+    pass
+
+
+def expand(source, folder, seen=()):
+    """A file's lines with its relative includes inlined, each looked up in the run folder first and then beside
+    the file that names it. $ROOT becomes the project's root, as signoff does for its own decks."""
+    if source in seen:
+        raise BenchError(f"{source} includes itself")
+    lines = []
+    for line in source.read_text().split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1].strip('"')).is_absolute():
+            name = words[1].strip('"')
+            place = folder / name if (folder / name).is_file() else source.parent / name
+            if not place.is_file():
+                raise BenchError(f"{source.name} includes {name}, which is neither in {folder} nor beside it")
+            lines += expand(place.resolve(), folder, seen + (source,))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def deck(source, folder, environment):
+    """The source deck with the corner's header and the bench's cells, and its own includes inlined."""
+    lines = expand(source, folder)
+    body = [lines[0], f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"']
+    path = folder / source.name
+    path.write_text("\n".join(body + lines[1:]))
+    return path
+
+
+def run(command, folder, log):
+    done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / log).write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} stopped with exit code {done.returncode}; see {folder / log}")
+    return done.stdout
+
+
+def ngspice(source, folder, environment):
+    """One batch run of a deck in its own folder; any line of the log that voids a run fails it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = deck(source, folder, environment)
+    text = run(["ngspice", "-b", path.name], folder, path.stem + ".log")
+    if failures := spice_failures(text):
+        raise BenchError(f"ngspice: {failures[0]}; see {folder / (path.stem + '.log')}")
+    return text
+
+
+def environment_of(environ):
+    """The run folder, the corner's supply and the two files signoff gives a command bench."""
+    try:
+        folder = Path(environ["SIGNOFF_DIR"])
+        vdd = float(environ["SIGNOFF_VDD"])
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(environ[key]).is_file():
+                raise BenchError(f"{key} names no file")
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set ({error})") from None
+    return folder, vdd

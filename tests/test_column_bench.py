@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import pytest
+
+import column_bench
+import measure
+import spice_run
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def values(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+# POWER
+
+def test_power_adds_the_logic_to_the_analog_supply():
+    found = values(column_bench.power(case("column_ngspice.log"), case("logic_spice_ngspice.log")))
+    assert found["analog_power_uw"] == pytest.approx(3.12364)
+    assert found["logic_power_uw"] == pytest.approx(0.0373408)
+    assert found["power_uw"] == pytest.approx(3.12364 + 0.0373408)
+
+
+def test_power_needs_both_runs():
+    with pytest.raises(measure.MeasureError):
+        column_bench.power(case("logic_spice_ngspice.log"), case("logic_spice_ngspice.log"))
+    with pytest.raises(measure.MeasureError):
+        column_bench.power(case("column_ngspice.log"), case("column_ngspice.log"))
+    with pytest.raises(measure.MeasureError):
+        column_bench.power(case("column_ngspice.log"), case("logic_spice_garbled.log"))
+
+
+def test_power_drawn_backwards_fails():
+    backwards = case("column_ngspice.log").replace("3.12364e+00", "-3.12364e+00")
+    with pytest.raises(measure.MeasureError):
+        column_bench.power(backwards, case("logic_spice_ngspice.log"))
+
+
+def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert column_bench.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert column_bench.main() == 1
+
+
+# DECKS
+
+def test_deck_inlines_nested_includes_and_the_root(tmp_path):
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    (tmp_path / "deck.sp").write_text("Title\n.include fixture.sp\n.end\n")
+    (tmp_path / "fixture.sp").write_text('* fixture\n.include inner.sp\n.model m d_cosim sim_args=["$ROOT/x.vvp"]\n')
+    (tmp_path / "inner.sp").write_text("r1 a 0 1k\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    lines = spice_run.deck(tmp_path / "deck.sp", run, environment).read_text().split("\n")
+    assert lines[:3] == ["Title", f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
+    assert lines[3:] == ["* fixture", "r1 a 0 1k", "", f'.model m d_cosim sim_args=["{spice_run.ROOT}/x.vvp"]', "",
+                         ".end", ""]
+
+
+def test_deck_prefers_the_run_folder(tmp_path):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    (tmp_path / "deck.sp").write_text("Title\n.include stimulus.inc\n")
+    (tmp_path / "stimulus.inc").write_text("* beside the deck\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "stimulus.inc").write_text("* in the run folder\n")
+    assert "* in the run folder" in spice_run.deck(tmp_path / "deck.sp", run, environment).read_text()
+
+
+@pytest.mark.parametrize("inner", ["", ".include deck.sp\n"])
+def test_deck_fails_on_a_missing_or_circular_include(tmp_path, inner):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    (tmp_path / "deck.sp").write_text("Title\n.include inner.sp\n")
+    if inner:
+        (tmp_path / "inner.sp").write_text(inner)
+    with pytest.raises(spice_run.BenchError):
+        spice_run.deck(tmp_path / "deck.sp", tmp_path, environment)
+
+
+def test_failed_simulator_fails(tmp_path):
+    with pytest.raises(spice_run.BenchError):
+        spice_run.run(["false"], tmp_path, "false.log")
