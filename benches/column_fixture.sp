@@ -2,7 +2,7 @@
 .include column_ctrl_cosim.sp
 .include adc_load.sp
 .include bias_source.sp
-.include transient.inc
+.include long_transient.inc
 
 * SUPPLIES
 * Everything rises together from zero, as on the chip, and each cell powers up into the state that the stimulus

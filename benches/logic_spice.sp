@@ -2,7 +2,7 @@ Tansum column_ctrl as transistors: writes into two rows, evaluations, reset swit
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
 .include bias_source.sp
-.include transient.inc
+.include long_transient.inc
 .include logic_spice_stimulus.inc
 
 * SUPPLIES

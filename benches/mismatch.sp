@@ -2,7 +2,7 @@ Tansum core and rows under mismatch: counts 0, 8 and 16
 .include adc_load.sp
 .include bias_source.sp
 .include mismatch_stimulus.inc
-.include transient.inc
+.include long_transient.inc
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

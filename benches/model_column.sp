@@ -2,7 +2,7 @@ Tansum core and rows for the model: weights from power-up states, no logic
 .include adc_load.sp
 .include bias_source.sp
 .include model_stimulus.inc
-.include transient.inc
+.include long_transient.inc
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

@@ -1,7 +1,7 @@
 Tansum count-16 step at TPIN in test mode
 .include adc_load.sp
 .include bias_source.sp
-.include transient.inc
+.include long_transient.inc
 .param ramp=0.2u t0=6.5u
 
 * SUPPLIES

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan of the column was reviewed twice. The first round, before design work, was done by reading and hand
-calculation only. The second round read the first cut's netlists and waveforms and added runs at crossing corners.
-Each case below failed the plan or the first cut as it then stood. The table gives the fix we took and the test or
-run that now covers it. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan of the column was reviewed three times. The first round, before design work, was done by reading and
+hand calculation only. The second round read the first cut's netlists and waveforms and added runs at crossing
+corners. The third round read the whole built column (CI on a clean clone, netlists, the extracted core and
+waveforms) with trial decks of its own, and then the plan's new parts: mixed-signal benches, the drawn row array and
+the power-down and low-rate modes. Each case below failed the plan or the design as it then stood. The table gives
+the fix we took and the test or run that now covers it. Where the covering part is not built yet, the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +48,8 @@ run that now covers it. Where the covering part is not built yet, the case stand
        to 55 minutes.
      - medium
      - The mismatch bench runs the core and rows only, with weights from initial conditions and no logic, for three
-       evaluations. The testmode normal pass starts from initial conditions. Faults go on one-minute benches.
+       evaluations. Faults go on one-minute benches. The testmode normal pass first started from initial
+       conditions; since the long benches run the logic in Icarus, it writes its weights through the write port.
      - CPU time of each bench is recorded in the README, and ``.ci/run`` prints its wall time.
    * - The OTA's ports left out NB and the TEST finger, so the replica's gate would float and Rz would be undefined.
      - medium
@@ -145,11 +149,9 @@ run that now covers it. Where the covering part is not built yet, the case stand
        the supplies, and ramp VCM with VDD.
      - column bench at ff, 1.08 V and 70 C (the crossing where it had stopped) runs through, and the tpin_step and
        mismatch benches ramp their supplies at the five corners in CI. The extracted core and then the test
-       sequencer's registers brought new stops at the bench's edges and in the ramp. The column and testmode
-       benches now start from the operating point at full supply, and the column bench runs at all five corners.
-       The testmode bench still stops at some corners, and its rows are open in ``signoff/pending`` (notes "Time
-       step too small at VCM with the extracted core" and "Time step too small at the logic's edges with the test
-       sequencer").
+       sequencer's registers brought new stops at the bench's edges and in the ramp, which the co-simulated logic
+       removed (rows below on the unmeasured test mode and the supply ramp): the column, testmode and logic_spice
+       benches now run from a supply ramp at all five corners in CI.
    * - In test mode a full-scale step at TPIN undershot its final value by 0.1 to 0.15 V, against about 10 mV in
        normal mode, and no row watched test-mode settling.
      - medium
@@ -161,3 +163,62 @@ run that now covers it. Where the covering part is not built yet, the case stand
        its final value 2 us after the step at every corner, so the circuit is left as it is.
      - tpin_step bench at the five corners (row ``test_settling``, 2 mV at 2 us after t0): 0.04 to
        0.35 mV in the CI run of 2026-12-25 (commit f256d85), extracted core.
+   * - The settling figure carried a simulator leak. VOUT ramped by 0.16 mV/us through every evaluation at tt (0.32
+       at sf_hot and fs_cold), the same at count 0 and count 16, so settling read 0.8 to 1.76 mV against 2 mV where
+       the circuit settles to a few microvolts. The documents put it on the operating-point start, which was wrong.
+     - high
+     - Transient benches set gmin to 1e-15 and use no rshunt. The column bench prints VOUT's drift at count 0 over
+       the window from the settling instant to the hold, so a leak shows as a figure.
+     - column bench: row ``drift`` (at most 0.02 mV/us in magnitude) at the five corners and the settling row. In
+       the clean-clone CI run named in the README the count-0 drift was -0.0035 to +0.0018 mV/us and the settling
+       figure 0.007 to 0.021 mV. A copy of the column bench with 1 TOhm on every node gave 0.160 mV/us at tt; with
+       ngspice's default gmin and no rshunt it gave the same figures as with 1e-15 (note "VOUT drift from a
+       simulator leak on the column line").
+   * - The test mode was unmeasured at three corners and CI was over budget. With column_ctrl's 1,300 transistors
+       in the Newton system the testmode bench stopped at ss_cold, ff_hot and fs_cold, the column bench needed held
+       cells, 1 TOhm shunts and ngspice's transient fallback, and CI took 1,872 s.
+     - high
+     - The long benches run column_ctrl's gate-level netlist in Icarus through d_cosim, with bridges into kit
+       buffers. The synthesised SPICE netlist keeps one short transistor bench at every corner.
+     - testmode rows (``test_mode``, ``test_recovery``, ``test_injection``, ``test_mux``, ``test_done``) at all
+       five corners; logic_spice bench (row ``logic_weights``) at all five corners; ``make rtl-test`` checks the
+       co-simulation wrapper against the RTL; CI wall time printed by ``.ci/run`` and recorded in the README.
+   * - The column was never simulated from a supply ramp. The column and testmode benches started from an operating
+       point with every cell held, though a chip always powers up from a ramp with its cells in random states and
+       the bias still rising.
+     - medium
+     - The long benches start from a 0.2 us ramp of VDD, VCM and IBIAS together, with each cell powered up into a
+       seeded state by 0.3 V on one side at t = 0 and nothing held. The testmode bench writes its weights.
+     - column and testmode benches at the five corners (rows ``function``, ``memory``, ``test_mode``), and
+       logic_spice, which ramps the synthesised netlist as transistors.
+   * - With the logic in co-simulation no bench counted its current. Icarus draws nothing from VDD, and the logic's
+       141 cells are the column's largest leaker, so the power row would read low and a sleep-current row about five
+       times low.
+     - high
+     - logic_spice prints the synthesised netlist's supply current over whole evaluation cycles at every corner, and
+       the column bench adds it to its own analog supply. The stand-in output buffers draw from a supply of their
+       own.
+     - column bench (row ``power``): 3.161 uW at tt, of which the logic is 0.037 uW, in the CI run named in the
+       README. The sleep-current part waits for the power-down mode (``powerdown`` in ``signoff/pending``).
+   * - The Cf trim was fitted against bare row units. Drawn row units with the column line over their plates pick
+       up their own share of coupling, which adds to Cu: a third of Cf's share breaks ``lsb_typical`` and
+       ``mismatch_gain``.
+     - medium
+     - The array bench prints the extracted unit's charge per VDD step on COL, and the core's trim is fitted again
+       to it, or the upper metal is kept off the row units' rims.
+     - not built yet: the row array is not drawn (``row_array`` in ``signoff/pending``).
+   * - The row-unit fault stops acting once the rows are drawn, because it patches ``spice/cim_row.sp`` alone.
+     - medium
+     - The patch edits ``layout/rows.py`` too, and its build redraws the array.
+     - not built yet: waits for the drawn array (``row_array`` in ``signoff/pending``). Until then the fault patches
+       the schematic that the benches simulate, and ``model_gain`` catches it.
+   * - In power-down the second stage keeps running. Pulling NB to VSS stops the tail and the sinks, but nothing
+       drives X, so XM2 keeps sourcing about 1.5 uA into VOUT and the park switch.
+     - high
+     - In power-down small PMOS switches pull X and D to VDD, as well as NB to VSS.
+     - not built yet: the power-down mode is not built (``powerdown`` in ``signoff/pending``).
+   * - The model knows neither power-down nor the scaled bias, so a chip simulation at IBIAS/4 reads settled on the
+       model 2 to 3 us after t0 and tens of millivolts off on silicon.
+     - medium
+     - The model takes PD and a bias scale, with tau and slew from block runs at that bias.
+     - not built yet: waits for both modes (``model_modes`` in ``signoff/pending``).

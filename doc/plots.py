@@ -27,10 +27,16 @@ BAND = 2e-3               # settling limit around the held value
 # READING A RUN
 
 def corner_label(folder, corner):
-    """The corner's name with the supply and temperature from the title of its deck."""
-    deck = folder / "run.sp"
-    title = deck.read_text().split("\n", 1)[0] if deck.is_file() else ""
-    found = re.search(r"([\d.]+) V, (-?[\d.]+) C", title, re.IGNORECASE)
+    """The corner's name with the supply and temperature from the title of its deck, or from the .param and .temp
+    lines of the header that signoff gives a command bench."""
+    deck, header = folder / "run.sp", folder / "header.spice"
+    text = deck.read_text().split("\n", 1)[0] if deck.is_file() else ""
+    found = re.search(r"([\d.]+) V, (-?[\d.]+) C", text, re.IGNORECASE)
+    if not found and header.is_file():
+        lines = header.read_text()
+        supply = re.search(r"^\.param vdd\s*=\s*([\d.]+)", lines, re.IGNORECASE | re.MULTILINE)
+        temperature = re.search(r"^\.temp\s+(-?[\d.]+)", lines, re.IGNORECASE | re.MULTILINE)
+        found = (None, supply[1], temperature[1]) if supply and temperature else None
     return f"{corner} ({found[1]} V, {found[2]} °C)" if found else corner
 
 
@@ -52,13 +58,13 @@ def read_sweep(path):
 
 
 def count_sweep(folder):
-    columns = read_wrdata(folder / "column.dat")
+    columns = read_wrdata(folder / "column" / "column.dat")
     sweep = sorted(of_kind(column_sequence().evaluations, "count"), key=lambda evaluation: evaluation.expected)
     return [evaluation.expected for evaluation in sweep], [held(columns, evaluation) for evaluation in sweep]
 
 
 def settling(folder):
-    columns = read_wrdata(folder / "column.dat")
+    columns = read_wrdata(folder / "column" / "column.dat")
     evaluation = [item for item in of_kind(column_sequence().evaluations, "count") if item.expected == 16][0]
     final = value_at(columns, "v(vout)", evaluation.hold)
     times, volts = [], []

@@ -28,67 +28,64 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-25 (commit f256d85, verdict `SIGNOFF OPEN`, 1837 s for all of CI on 8 cores). The last clean-clone CI
-run (commit 3a4b1c4) gave the same figures in 1781 s. "Where" names the corner or
-sample of the worst value over the corners where the row binds. signoff's status reads "on the schematic" because
-the rows, the logic and the mux are still schematic. The last column says how the core was simulated: every bench
-that instantiates the core simulates the netlist extracted from its layout, and only the ota bench uses the OTA's
-schematic alone.
+2026-12-26 (CI_RUN_REF). Every locked row and every row of the project's own is measured at every corner it binds
+at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the worst value over the corners where
+the row binds. signoff's status reads "on the schematic" because the rows, the write driver, the injection unit and
+the mux are still schematics with estimated wire loads. The last column says how the core was simulated: every
+bench that instantiates the core simulates the netlist extracted from its layout, and only the ota bench uses the
+OTA's schematic alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | counts 0 to 16 not read within 0.5 LSB of their step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | cells whose stored weight differs from the written pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.971 | mV | tt | 24.971 | 24.971 | met on the schematic | extracted |
-| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.000797 | LSB | ff_hot | 0.00022528 | 0.000797 | met on the schematic | extracted |
-| INL, stretch goal | at most 0.1 | 0.000797 | LSB | ff_hot | 0.00022528 | 0.000797 | met on the schematic (stretch) | extracted |
-| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 1.7644 | mV | fs_cold | 0.81023 | 1.7644 | met on the schematic | extracted |
+| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.972 | mV | tt | 24.972 | 24.972 | met on the schematic | extracted |
+| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.00081475 | LSB | ff_hot | 0.00020713 | 0.00081475 | met on the schematic | extracted |
+| INL, stretch goal | at most 0.1 | 0.00081475 | LSB | ff_hot | 0.00020713 | 0.00081475 | met on the schematic (stretch) | extracted |
+| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 0.020979 | mV | ff_hot | 0.0074114 | 0.020979 | met on the schematic | extracted |
 | phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.104 | deg | ff_hot | 78.104 | 85.174 | met on the schematic | extracted |
 | phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.849 | deg | ff_hot | 75.849 | 82.359 | met on the schematic | extracted |
 | OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
-| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8951 | mV | ff_hot, 3sigma of 30 samples | -2.1894 | 5.8951 | met on the schematic | extracted |
-| column power at 100 kHz evaluation rate | at most 5 | 3.1625 | uW | tt | 3.1625 | 3.1625 | met on the schematic | extracted |
-| column power, stretch goal | at most 3.5 | 3.1625 | uW | tt | 3.1625 | 3.1625 | met on the schematic (stretch) | extracted |
-| test-mode output against normal-mode output, worst count | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8951 | mV | ff_hot, 3sigma of 30 samples | -2.1889 | 5.8951 | met on the schematic | extracted |
+| column power at 100 kHz evaluation rate | at most 5 | 3.161 | uW | tt | 3.161 | 3.161 | met on the schematic | extracted |
+| column power, stretch goal | at most 3.5 | 3.161 | uW | tt | 3.161 | 3.161 | met on the schematic (stretch) | extracted |
+| test-mode output against normal-mode output, worst count | at most 0.5 | 0.025797 | LSB | sf_hot | 0.018978 | 0.025797 | met on the schematic | extracted |
 | output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 387.46 | uV | tt | 365.29 | 429.73 | measured on the schematic (stretch) | extracted |
-| real-number model against the transistors' output, worst count | at most 3 | 0.052458 | mV | sf_hot | 0.020607 | 0.052458 | met on the schematic | extracted |
+| real-number model against the transistors' output, worst count | at most 3 | 0.051461 | mV | sf_hot | 0.021307 | 0.051461 | met on the schematic | extracted |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 | 489.05 | ns | tt | 489.05 | 489.05 | met |  |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1112 | ns | tt | 0.1112 | 0.1112 | met |  |
 | router DRC violations and unrouted nets | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.164 | deg | ff_hot | 67.164 | 70.243 | met on the schematic | extracted |
-| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | -0.0018339 | mV | tt | -0.0018339 | 0.001509 | met on the schematic | extracted |
+| VOUT's drift from the settling instant to the hold at count 0, where nothing should move it | at least -0.02, at most 0.02 | -0.0034784 | mV/us | ss_cold | -0.0034784 | 0.0018478 | met on the schematic | extracted |
+| weights written and read back wrong with column_ctrl as transistors, two rows, each value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | 0.001721 | mV | fs_cold | -0.00028334 | 0.001721 | met on the schematic | extracted |
 | INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.015543 | LSB | sf_hot sample 9 | 0.00043174 | 0.015543 | met on the schematic | extracted |
-| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -1.1946 | % | ff_hot, 3sigma of 30 samples | -1.1946 | 0.87215 | met on the schematic | extracted |
-| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 |  | LSB |  |  |  | not measured | extracted |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -1.1946 | % | ff_hot, 3sigma of 30 samples | -1.1946 | 0.87206 | met on the schematic | extracted |
+| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 | 0.014555 | LSB | sf_hot | 0.0064187 | 0.014555 | met on the schematic | extracted |
 | closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 0.99365 |  | ff_hot | 0.99365 | 1.0032 | met on the schematic | extracted |
-| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 |  | LSB |  |  |  | not measured | extracted |
-| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 |  | mV |  |  |  | not measured | extracted |
-| holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 |  |  |  |  |  | not measured | extracted |
-| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3504 | mV | ss_cold | 0.043 | 0.3504 | met on the schematic | extracted |
+| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 | 0.99256 | LSB | ff_hot | 0.99256 | 1.0025 | met on the schematic | extracted |
+| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 | 8.66e-05 | mV | ff_hot | 3.28e-06 | 8.66e-05 | met on the schematic | extracted |
+| holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3501 | mV | ss_cold | 0.043 | 0.3501 | met on the schematic | extracted |
 
-Five rows read "not measured" because the testmode bench stops in ngspice at ss_cold (its operating point), ff_hot
-and fs_cold (a clock edge of the sequencer's first clear), see the note "Time step too small at the logic's edges
-with the test sequencer". At the two corners where it runs through they are met:
+The column and testmode benches run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim, with
+every analog block as transistors or extraction, from a supply ramp (see Benches). In the same run the count-0
+drift of VOUT from the settling instant to the hold (row `drift`) was -0.0035 to +0.0018 mV/us over the five
+corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0014 to +0.0039 mV/us. The
+settling figure (0.007 to 0.021 mV) is therefore the circuit's own. The column power at tt (3.161 uW) is the
+column bench's analog supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.037
+uW), see Benches.
 
-| Row | tt | sf_hot | Unit |
-|---|---|---|---|
-| test-mode error at TPIN (test_mode) | 0.022 | 0.026 | LSB |
-| recovery after the mux steps (test_recovery) | 0.010 | 0.014 | LSB |
-| injection step (test_injection) | 0.998 | 0.998 | LSB |
-| TPIN against the mux inputs (test_mux) | 0.00001 | 0.00002 | mV |
-| TDONE errors (test_done) | 0 | 0 | |
-
-The settling figure carries a drift of VOUT through each evaluation that appears only when the column bench starts
-from its operating point (see Benches). The drawn core alone (`signoff run signoff/core.toml`, same CI run)
-passes: the kit's DRC deck with no marker, LVS, extraction, a reset-phase margin of 67.2 to 68.8 degrees at tt,
-ss_cold and ff_hot, no marker from the project's own LU.b and wide-line scripts, and the planted layout fault
-(crossed input-pair drains) caught by LVS. The crossing corners (`signoff/crossings.toml`, schematic) all pass;
-see `doc/crossings.md`. The three planted faults of the column (the Rz replica drawn full size, the row unit drawn
-2.5 um long, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` and
-`logic_bench`. The datasheet is `doc/datasheet.md`.
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker,
+LVS, extraction, a reset-phase margin of 67.2 to 68.8 degrees at tt, ss_cold and ff_hot, no marker from the
+project's own LU.b and wide-line scripts, and the planted layout fault (crossed input-pair drains) caught by LVS.
+The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`. The three planted
+faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um long, the mux step decoded one
+evaluation late) are caught by `phase_margin_adc`, `model_gain` and `logic_bench`. The datasheet is
+`doc/datasheet.md`.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -100,17 +97,17 @@ The sign-off command `signoff` must be on PATH. It judges every figure against t
 `signoff/column.limits.toml`, and only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is listed in `signoff/pending`.
 
-The build also needs ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn
-core), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
+The build also needs ngspice with its d_cosim library for Icarus (`ivlng.so`, installed with ngspice), Yosys (with
+read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn core), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
 matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | synthesises column_ctrl to sg13g2 cells and writes its SPICE netlist, regenerates the Cf array and the bench stimuli, and draws the core into `build/gds/core.gds` |
-| `make column` | runs the whole column at the typical corner, with the extracted core, and prints its counts and figures |
-| `make unit` | RTL bench in Icarus and the unit tests of the measurement scripts and own layout rules |
+| `make` | synthesises column_ctrl to sg13g2 cells, writes its SPICE netlist and compiles its gate netlist for the co-simulated benches, regenerates the Cf array and the bench stimuli, and draws the core into `build/gds/core.gds` |
+| `make column` | runs the whole column at the typical corner, with the extracted core and the logic in Icarus, and prints its counts and figures |
+| `make unit` | RTL bench in Icarus, the co-simulation wrapper against the RTL, and the unit tests of the measurement scripts and own layout rules |
 | `make test` | everything CI runs: build, unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout-plot` | redraws `doc/core-layout.png` from the GDS |
 | `make model` | the model bench at the typical corner: block runs, the real-number model in Icarus and the transistor column |
@@ -128,9 +125,9 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 | `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
 | `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
 | `layout/` | `core.py`, the klayout.db script that draws the core, `plot.py`, and the own rule scripts in `rules/` |
-| `benches/` | ngspice decks, the stimulus generator (`stimulus.py`, which writes the `*_stimulus.inc` files) and the measurement scripts |
+| `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generator (`stimulus.py`, which writes the `*_stimulus.inc` files), the column and model commands and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the list of open items |
-| `tests/` | unit tests, the RTL bench, test inputs in `cases/`, planted faults in `faults/` |
+| `tests/` | unit tests, the RTL benches, test inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | the datasheet and its plots (`plots.py`), design review, crossing corners, own layout rules and notes on design failures |
 
 ## Core layout
@@ -150,43 +147,65 @@ Every other configuration simulates the extracted netlist wherever it instantiat
 ## Benches
 
 Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt,
-ss_cold, ff_hot, sf_hot, fs_cold). The model, logic and flow benches are commands. Figures are printed under the
-names that the rows of `signoff/column.toml` use.
+ss_cold, ff_hot, sf_hot, fs_cold). The column, model, logic and flow benches are commands. Figures are printed
+under the names that the rows of `signoff/column.toml` use.
 
-| bench | what it runs | CPU at one corner |
+| bench | what it runs | time at one corner |
 |---|---|---|
-| column | whole column with its synthesised control from the operating point: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL | 13 to 15 min |
-| testmode | counts 0 to 16 in normal mode from cell initial conditions, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 22 min (tt, sf_hot), 1 to 7 min where it stops |
-| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
-| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 s a seed |
-| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | about 1 min |
-| ota | open-loop gain in a DC servo with the ADC load, and GBW | 1 s |
-| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 1 s |
+| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck for the logic's supply current | 6.4 to 7.0 min (two threads) |
+| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 6.8 to 7.4 min |
+| logic_spice | column_ctrl's synthesised netlist as transistors (1292) with the write driver, rows 0 and 15, the core and the mux, from a supply ramp: each value written into each row and read back, and two evaluation cycles with CLK idle for the logic's supply current | 1.7 to 2.2 min |
+| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 6 to 12 s |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 5 to 29 s a seed |
+| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 65 to 69 s |
+| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 to 4 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 4 to 7 s |
 | noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
-| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | a few s |
-| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | about 1 min wall, 5 min CPU |
+| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 1 s |
+| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 80 s |
 | own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
 | row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
 
-The CPU times of the column and testmode benches were measured on scratch runs of the same decks, ten at once on the 8-core machine; the others are wall times of single-threaded runs in the CI run above. The column and testmode benches set CI's wall time: the testmode run at tt is the longest single job.
+The times are wall times of single-threaded ngspice runs in the CI run above, with all three configurations
+running at once on the 8-core machine, so they stand for CPU time. The column command runs two ngspice processes
+side by side. CI took CI_WALL s in all; the column and testmode benches and the 150 mismatch seeds take most of it.
 
-The column and testmode benches start from the operating point at full supply, each cell held on one side while
-it is solved (the column bench towards a seeded random state, the testmode bench towards a weight of one). From a
-supply ramp ngspice stopped with "timestep too small" as VDD passed 0.25 to 0.4 V at several corners (note "Time
-step too small at the logic's edges with the test sequencer"). The mismatch, model and tpin_step benches ramp
-their supplies from zero over 0.2 us and show the core's start-up. IBIAS comes from a PMOS mirror
-(`benches/bias_source.sp`) whose reference leg sits on a supply of its own, so IBIAS can never rise above VDD, and
-VCM comes through 10 kOhm. VCM, IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling
-switch opens 0.1 us before EVAL falls and ACT falls 0.5 us after EVAL, so the held value never sees the release of
-the reset switch or of the plates. The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute junction areas and
-perimeters from w and ng when as and ad are left at zero, and the extraction gives them for the core, so every
-transistor is simulated with its junctions. Long nets outside the core carry estimated wire loads (cparasitic) in
-the rows and the top level.
+### Mixed-signal benches
 
-The long transient benches loosen Newton's voltage tolerance to 10 uV, and the column bench puts 1 TOhm from every
-node to ground, without which its operating point failed at ss_cold. Both benches limit the time step to 200 ns.
-The settling figure of the column bench carries a drift of VOUT through each evaluation that appears only with the
-operating-point start and the shunts (about 0.16 mV/us without the shunts, up to 0.3 mV/us with them), so it reads
-up to about 1.8 mV where a run from a supply ramp read 0.03 mV. The testmode bench runs through at tt and sf_hot.
-At ss_cold its operating point fails, and at ff_hot and fs_cold ngspice stops at a clock edge of the sequencer's
-first clear, so its rows are open in `signoff/pending` with the figures of the other two corners.
+The column and testmode benches simulate every analog block as transistors (the core from its extraction) and run
+column_ctrl's gate-level netlist (`build/logic/column_ctrl.v` with the kit's cell Verilog, compiled by `make` into
+`build/logic/column_ctrl_cosim.vvp`) in Icarus through d_cosim. `benches/column_ctrl_cosim.sp` stands in for the
+subcircuit column_ctrl: adc_bridge reads each input at half the supply, the wrapper `benches/column_ctrl_cosim.sv`
+hands one input and one output vector to the netlist, and dac_bridge drives each output at the corner's supply into
+a kit buffer, so the analog side sees a real gate's drive and edges. The buffers draw from a supply of their own,
+VDD_COSIM, which ramps with VDD. `make rtl-test` checks the wrapper against the RTL over 40,000 random steps,
+output by output in the SPICE port order. Icarus runs the cells without timing, so the wordline and the write
+registers change at the same instant in these benches. The real gates' order and drive are shown by logic_spice,
+which keeps the synthesised SPICE netlist as transistors and writes and reads both values in two rows at every
+corner (row `logic_weights`).
+
+Icarus draws nothing from VDD, so the column's power counts the logic from its transistors. The column command runs
+the logic_spice deck beside the column deck, at the same corner, and adds the logic's average supply current over
+its last two evaluation cycles, which have CLK idle and EVAL at 100 kHz as in the column bench's count sweep, times
+VDD. In the CI run above that was 0.037 uW at tt, 0.014 uW at ss_cold, 0.157 uW at sf_hot and 0.745 uW at ff_hot,
+where the cells' leakage dominates.
+
+Both long benches start from a 0.2 us ramp of VDD, VCM, the bench supplies and IBIAS together, as the chip powers
+up. 0.3 V on one side of each cell at t = 0, with the supplies still at zero, decides its power-up state, drawn from
+a fixed seed; no node is held through an operating point. The testmode bench therefore writes every weight through
+the write port before its normal-mode counts. IBIAS comes from a PMOS mirror (`benches/bias_source.sp`) whose
+reference leg sits on a supply of its own, so IBIAS can never rise above VDD, and VCM comes through 10 kOhm. VCM,
+IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling switch opens 0.1 us before EVAL
+falls and ACT falls 0.5 us after EVAL, so the held value never sees the release of the reset switch or of the
+plates.
+
+Every transient bench sets gmin to 1e-15 and uses no rshunt (`benches/transient.inc`). A conductance to ground on
+the column line or on the inner node of any cap_cmim on it leaks charge out of the virtual ground: the column bench
+once carried 1 TOhm on every node, which ramped VOUT by 0.16 mV/us and made up nearly all of its settling figure
+(note "VOUT drift from a simulator leak on the column line"). The column bench prints the drift at count 0 as a
+row of its own, so a leak of the simulator or of the circuit shows as a figure. The long benches also loosen
+Newton's voltage tolerance to 10 uV (`benches/long_transient.inc`) and limit the time step to 200 ns.
+
+The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute junction areas and perimeters from w and ng when as and
+ad are left at zero, and the extraction gives them for the core, so every transistor is simulated with its
+junctions. Long nets outside the core carry estimated wire loads (cparasitic) in the rows and the top level.

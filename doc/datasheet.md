@@ -61,19 +61,22 @@ while CLK is low.
 
 ## Characteristics
 
-All figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`, commit f256d85, verdict
-`SIGNOFF OPEN`). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches) simulated from its
-extracted netlist, with the rows, write driver, injection unit, test mux and the synthesised control logic as
-schematics with estimated wire loads. "Schematic" means every block from its schematic. Noise is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, CI_RUN_REF, verdict
+`SIGNOFF PASS`). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches) simulated from its
+extracted netlist, with the rows, write driver, injection unit and test mux as schematics with estimated wire loads,
+and the control logic as its gate netlist in Icarus (column and testmode benches) or as transistors (logic_spice).
+"Schematic" means every block from its schematic. Noise is an estimate from .noise, because ngspice has no periodic
+noise analysis.
 
 | parameter | condition | min | typ (tt) | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | step per count | 1.2 V, 27 C | | 24.97 | | 24.5 to 25.5 | mV | extracted |
 | step per count | five corners | 22.47 | | 27.47 | | mV | extracted |
-| VOUT at count 0 | five corners | 0.7521 | 0.7526 | 0.7540 | | V | extracted |
-| INL, counts 0 to 16 | five corners, gain and offset removed | | 0.0005 | 0.0008 | 0.25 | LSB | extracted |
-| settling, 2 us after t0 | five corners, worst count | 0.81 | 0.88 | 1.76 | 2 | mV | extracted |
+| VOUT at count 0 | five corners | 0.7510 | 0.7513 | 0.7518 | | V | extracted |
+| INL, counts 0 to 16 | five corners, gain and offset removed | | 0.0004 | 0.0008 | 0.25 | LSB | extracted |
+| settling, 2 us after t0 | five corners, worst count | 0.007 | 0.007 | 0.021 | 2 | mV | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0035 | -0.0012 | 0.0018 | 0.02 (own) | mV/us | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0014 | 0.0003 | 0.0039 | | mV/us | extracted |
 | phase margin, ADC load | five corners | 78.1 | 81.2 | 85.2 | 55 | deg | extracted |
 | phase margin, mux and pin load | five corners | 75.8 | 79.4 | 82.4 | 55 | deg | extracted |
 | phase margin, reset phase | five corners, feedback factor one, pin load | 67.2 | 68.7 | 70.2 | 55 | deg | extracted |
@@ -82,18 +85,22 @@ schematics with estimated wire loads. "Schematic" means every block from its sch
 | INL under mismatch, counts 0, 8, 16 | five corners, every sample | | | 0.016 | 0.25 | LSB | extracted |
 | gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -1.19 | | 0.87 | 2 | % | extracted |
 | column power | 1.2 V, 27 C, 100 kHz | | 3.16 | | 5 | uW | extracted |
+| column power | five corners, 100 kHz | 2.77 | | 4.35 | | uW | extracted |
+| logic's share of the power | five corners, 100 kHz | 0.014 | 0.037 | 0.745 | | uW | logic as transistors |
 | output noise (estimate) | five corners | 365 | 387 | 430 | | uV rms | extracted |
-| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.002 | | 0.002 | 2.5 | mV | extracted |
-| test mode against normal mode | tt and sf_hot, worst count | | 0.022 | 0.026 | 0.5 | LSB | extracted |
-| injection step at TPIN | tt and sf_hot | 0.998 | 0.998 | | 0.75 to 1.25 | LSB | extracted |
-| recovery after the mux steps | tt and sf_hot | | 0.010 | 0.014 | 0.5 | LSB | extracted |
+| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0003 | 0.0016 | 0.0017 | 2.5 | mV | extracted |
+| test mode against normal mode | five corners, worst count | | 0.022 | 0.026 | 0.5 | LSB | extracted |
+| injection step at TPIN | five corners | 0.993 | 0.998 | 1.003 | 0.75 to 1.25 | LSB | extracted |
+| recovery after the mux steps | five corners | | 0.011 | 0.015 | 0.5 | LSB | extracted |
 | TPIN settling, count 16, test mode | five corners | 0.04 | 0.11 | 0.35 | 2 | mV | extracted |
-| model against transistors at the hold | five corners, counts 0 to 16 | | 0.031 | 0.052 | 3 | mV | model and extracted |
+| model against transistors at the hold | five corners, counts 0 to 16 | | 0.031 | 0.051 | 3 | mV | model and extracted |
 
-The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The settling figure includes a drift of
-VOUT through each evaluation that appears only when the bench starts from its operating point. Runs from a supply
-ramp read 0.03 mV at 2 us, so the drift is taken to come from the simulation rather than the circuit. The testmode
-bench stops in ngspice at ss_cold, ff_hot and fs_cold, so its rows are measured at tt and sf_hot only and stay open.
+The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The column is simulated from a supply
+ramp with its cells in seeded power-up states, and the weights are written through the write port. VOUT holds
+still from the settling instant to the hold: at count 0, where nothing should move it, its drift is under 0.004
+mV/us at every corner, about 1 pA into the column line. Column power counts VDD's average current over whole
+evaluation cycles, the charge taken from the ACT lines and the logic's own supply current, which rises from
+0.037 uW at tt to 0.75 uW at ff_hot (1.32 V, 70 C).
 
 ![held VOUT against count at the five corners](transfer.png)
 
@@ -160,7 +167,7 @@ from block runs of the extracted core and the rows at the same corner. In the CI
 | SLEW | 0.857 | 0.906 | 0.960 | 0.859 | 0.860 | V/us |
 | RESET_TAU | 193 | 195 | 190 | 176 | 210 | ns |
 | NOISE_RMS | 387 | 365 | 430 | 411 | 370 | uV |
-| worst error at the hold | 0.031 | 0.028 | 0.037 | 0.052 | 0.021 | mV |
+| worst error at the hold | 0.031 | 0.027 | 0.037 | 0.051 | 0.021 | mV |
 
 The module's defaults are the typical figures.
 
@@ -170,7 +177,7 @@ ACT is released, so a simulation must read VOUT at the ADC's hold instant.
 
 ## Control logic
 
-column_ctrl is synthesised with Yosys to sg13g2 standard cells for the transistor benches, and placed and routed
+column_ctrl is synthesised with Yosys to sg13g2 standard cells for the benches, and placed and routed
 by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corners with a 5% derate.
 
 | figure | value |
@@ -178,11 +185,13 @@ by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corn
 | worst setup slack, slow and fast corners, 5% derate | 489.05 ns |
 | worst hold slack | 0.111 ns |
 | router DRC violations and unrouted nets | 0 |
-| cells (Yosys, for the transistor benches) | 141, 1292 transistors |
+| cells (Yosys, for the benches) | 141, 1292 transistors |
 
-A self-checking testbench runs column_ctrl inside the model through normal writes and evaluations and the whole
-test sequence, checking the mux select, TPIN, the thermometer code, both clears, TDONE and the write port's return
-at every step (no failure in the CI run). A reset test in Icarus finds no unknown output after reset.
+The synthesised netlist as transistors writes both values into two rows and reads them back at every corner with
+no error (logic_spice bench, CI run above). A self-checking testbench runs column_ctrl inside the model through
+normal writes and evaluations and the whole test sequence, checking the mux select, TPIN, the thermometer code,
+both clears, TDONE and the write port's return at every step (no failure in the CI run). A reset test in Icarus
+finds no unknown output after reset.
 
 ## Layout
 

@@ -26,3 +26,7 @@ The reference node then became the weak point. With its leg on a supply of its o
 We keep gear integration with 1 pF on VCM, on IBIAS and on the mirror's gate line, as a chip's references would have, and no step limit, which keeps the column and testmode benches at about 5 minutes a corner. The stop at ss_cold, 74 ns into the ramp, is not cured: the column and testmode rows at ss_cold are open in `signoff/pending`. The last decks that ran through at ss_cold (5 ns steps, without the two bias capacitors) read no count or weight error, 22.34 mV per count and INL of 0.0002 LSB in the column bench, and 0.019 LSB test-mode error and 0.00004 LSB recovery in the testmode bench.
 
 The test sequencer brought new stops at the logic's edges; the note "Time step too small at the logic's edges with the test sequencer" carries on from here.
+
+Closed with the co-simulated logic: with column_ctrl in Icarus through d_cosim, the column and testmode benches run
+from the same 0.2 us ramp through at ss_cold and at every other corner, and neither stops in the ramp (note "Time
+step too small at the logic's edges with the test sequencer").

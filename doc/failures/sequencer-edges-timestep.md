@@ -20,4 +20,14 @@ The stop instants are fixed by the deck. The same deck stopped at the same insta
 
 We keep the start from the operating point and steps of at most 200 ns for both benches, and rshunt = 1e12 in the column bench, which lets its operating point converge at ss_cold. The testmode bench still stops at ss_cold (operating point), ff_hot and fs_cold; its rows there are open in `signoff/pending` with the figures of the other corners.
 
-Starting from the operating point has one side effect. VOUT rises by about 0.16 mV/us through every evaluation at tt and sf_hot (about 48 pA into the column line), which a run of the same deck from a 0.2 us ramp does not show (0.004 mV/us). The settling figure, read 2 us after t0 against the hold 5.4 us later, carries it in full (about 0.9 mV against 0.03 mV from the ramp). The held counts do not depend on it, since it is the same in every evaluation. We have not found its cause.
+The drift of VOUT that we first put on the start from the operating point came from the bench's rshunt; see the
+note "VOUT drift from a simulator leak on the column line".
+
+Fix: the long benches no longer put the logic's transistors in the Newton system. The column and testmode benches
+run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim (`benches/column_ctrl_cosim.sp`), with
+adc_bridge inputs at half the supply and each output driven through a kit buffer. Both start from a 0.2 us supply
+ramp with each cell powered up into a seeded state, with gmin at 1e-15 and no shunts, and the testmode bench writes
+its weights through the write port. Both ran through at all five corners, in 6.4 to 7.4 minutes a corner in the
+clean-clone CI run named in the README, and no testmode row is open any more. The gates themselves stay in one short
+transistor bench, logic_spice (two rows, the write driver, the core and the mux), which ran through from a supply
+ramp at all five corners in the same run.
