@@ -4,6 +4,7 @@ import pytest
 
 import column_bench
 import measure
+import model_bench
 import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,18 +43,19 @@ def test_power_drawn_backwards_fails():
         column_bench.power(backwards, case("logic_spice_ngspice.log"))
 
 
-def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
+@pytest.mark.parametrize("main", [column_bench.main, model_bench.main])
+def test_commands_fail_without_their_inputs(tmp_path, monkeypatch, main):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert column_bench.main() == 1
+    assert main() == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert column_bench.main() == 1
+    assert main() == 1
 
 
-# DECKS
+# DECKS OF THE COMMAND BENCHES
 
 def test_deck_inlines_nested_includes_and_the_root(tmp_path):
     environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}

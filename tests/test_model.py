@@ -224,17 +224,6 @@ def test_sequence_raises_rows_and_the_unit_at_t0():
     assert "tstep=5n" in text
 
 
-def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 1
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert model_bench.main() == 1
-
-
 # MODEL IN ICARUS
 
 MODEL = {"GAIN": 0.99, "OFFSET": 2e-3, "TAU": 50e-9, "SLEW": 1e6, "RESET_TAU": 100e-9, "NOISE_ON": 0,
