@@ -87,6 +87,7 @@ class Sequence:
         self.now = start
         self.evaluations = []
         self.writes = []
+        self.power_cycles = []    # whole evaluation cycles over which a bench averages supply current
 
     def power_up(self):
         self.timeline.set("RST_N", LOGIC_RESET, 1)
@@ -170,8 +171,7 @@ def column_sequence():
     sequence.write([(row, 1) for row in range(ROWS)])
     sequence.idle(EVAL_PERIOD - EVAL_HIGH)
     order = count_order()
-    for count in range(ROWS + 1):
-        sequence.evaluate(order[:count], count, "count")
+    sequence.power_cycles = [sequence.evaluate(order[:count], count, "count") for count in range(ROWS + 1)]
     sequence.evaluate(order, ROWS, "act_early", act_release=0.2e-6)
     return sequence
 
@@ -229,8 +229,7 @@ def logic_spice_sequence():
     sequence.evaluate([last], 0, "readback")
     sequence.write([(first, 0), (last, 1)])
     sequence.idle(EVAL_PERIOD - EVAL_HIGH)
-    sequence.evaluate([first], 0, "readback")
-    sequence.evaluate([last], 1, "readback")
+    sequence.power_cycles = [sequence.evaluate([first], 0, "readback"), sequence.evaluate([last], 1, "readback")]
     return sequence
 
 
@@ -263,10 +262,9 @@ def sources(name):
     nudges = [f"v({CELL_PREFIX[name]}xrow{row}.{'q' if states[row] else 'qb'})={NUDGE}" for row in rows]
     lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]
     lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u")
-    cycles = [evaluation for evaluation in sequence.evaluations if evaluation.kind == "count"]
-    if name == "logic_spice":
-        cycles = sequence.evaluations[-2:]
-    lines.append(f".param power_from={cycles[0].start * 1e6:.6g}u power_to={(cycles[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
+    if cycles := sequence.power_cycles:
+        lines.append(f".param power_from={cycles[0].start * 1e6:.6g}u "
+                     f"power_to={(cycles[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
     return "\n".join(lines) + "\n"
 
 

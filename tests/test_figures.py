@@ -354,3 +354,19 @@ def test_evaluation_timing_follows_the_hold_order():
         assert evaluation.start + 8e-6 - evaluation.hold == pytest.approx(0.1e-6)
         assert evaluation.hold < evaluation.start + 8e-6 < evaluation.read < evaluation.start + 8e-6 + evaluation.act_release
 
+
+
+@pytest.mark.parametrize("bench", ["column", "logic_spice"])
+def test_power_cycles_are_whole_evaluations_with_clk_idle(bench):
+    sequence = stimulus.SEQUENCES[bench]()
+    cycles = sequence.power_cycles
+    assert len(cycles) >= 2
+    assert all(later.start - earlier.start == pytest.approx(10e-6) for earlier, later in zip(cycles, cycles[1:]))
+    start, end = cycles[0].start, cycles[-1].start + 10e-6
+    assert not [time for time, _ in sequence.timeline.changes["CLK"] if start <= time <= end]
+    assert [time for time, _ in sequence.timeline.changes["EVAL"] if start <= time < end]
+
+
+def test_benches_that_draw_no_power_have_no_window():
+    for bench in ("testmode", "mismatch"):
+        assert "power_from" not in stimulus.sources(bench)
