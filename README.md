@@ -28,7 +28,7 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-26 (CI_RUN_REF). Every locked row and every row of the project's own is measured at every corner it binds
+2026-12-26 (commit 154e628, 1017 s for all of CI on 8 cores). Every locked row and every row of the project's own is measured at every corner it binds
 at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the worst value over the corners where
 the row binds. signoff's status reads "on the schematic" because the rows, the write driver, the injection unit and
 the mux are still schematics with estimated wire loads. The last column says how the core was simulated: every
@@ -74,8 +74,8 @@ OTA's schematic alone.
 The column and testmode benches run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim, with
 every analog block as transistors or extraction, from a supply ramp (see Benches). In the same run the count-0
 drift of VOUT from the settling instant to the hold (row `drift`) was -0.0035 to +0.0018 mV/us over the five
-corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0014 to +0.0039 mV/us. The
-settling figure (0.007 to 0.021 mV) is therefore the circuit's own. The column power at tt (3.161 uW) is the
+corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0014 to +0.0039 mV/us, so
+the settling figure (0.007 to 0.021 mV) no longer carries the ramp that 1 TOhm shunts once put on VOUT. The column power at tt (3.161 uW) is the
 column bench's analog supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.037
 uW), see Benches.
 
@@ -152,23 +152,23 @@ under the names that the rows of `signoff/column.toml` use.
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck for the logic's supply current | 6.4 to 7.0 min (two threads) |
-| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 6.8 to 7.4 min |
-| logic_spice | column_ctrl's synthesised netlist as transistors (1292) with the write driver, rows 0 and 15, the core and the mux, from a supply ramp: each value written into each row and read back, and two evaluation cycles with CLK idle for the logic's supply current | 1.7 to 2.2 min |
-| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 6 to 12 s |
-| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 5 to 29 s a seed |
-| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 65 to 69 s |
-| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 to 4 s |
-| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 4 to 7 s |
+| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck for the logic's supply current | 5.7 to 6.4 min (two threads) |
+| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 5.5 to 6.4 min |
+| logic_spice | column_ctrl's synthesised netlist as transistors (1292) with the write driver, rows 0 and 15, the core and the mux, from a supply ramp: each value written into each row and read back, and two evaluation cycles with CLK idle for the logic's supply current | 85 to 96 s |
+| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 to 22 s a seed |
+| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 63 to 70 s |
+| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 2 to 5 s |
 | noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
 | logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 1 s |
-| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 80 s |
+| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 76 s |
 | own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
 | row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
 
 The times are wall times of single-threaded ngspice runs in the CI run above, with all three configurations
 running at once on the 8-core machine, so they stand for CPU time. The column command runs two ngspice processes
-side by side. CI took CI_WALL s in all; the column and testmode benches and the 150 mismatch seeds take most of it.
+side by side. CI took 1017 s in all; the column and testmode benches and the 150 mismatch seeds take most of it.
 
 ### Mixed-signal benches
 

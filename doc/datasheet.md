@@ -61,7 +61,7 @@ while CLK is low.
 
 ## Characteristics
 
-All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, CI_RUN_REF, verdict
+All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit 154e628, verdict
 `SIGNOFF PASS`). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches) simulated from its
 extracted netlist, with the rows, write driver, injection unit and test mux as schematics with estimated wire loads,
 and the control logic as its gate netlist in Icarus (column and testmode benches) or as transistors (logic_spice).
