@@ -130,7 +130,8 @@ def logic_spice(columns, vdd, evaluations):
     return [figure("weight_errors", int(weight_errors)), figure("zero_v", zero)]
 
 
-BENCHES = {"column": column, "mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice}
+# The post scripts of the deck benches; the column command calls column() itself.
+BENCHES = {"mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice}
 
 
 def main(arguments):

@@ -340,10 +340,11 @@ def test_logic_spice_needs_every_read():
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert figures.main(["column"]) == 1
+    assert figures.main(["testmode"]) == 1
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert figures.main(["column"]) == 1
+    assert figures.main(["testmode"]) == 1
     assert figures.main(["nobench"]) == 2
+    assert figures.main(["column"]) == 2
 
 
 # STIMULUS
