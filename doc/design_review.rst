@@ -170,7 +170,7 @@ the fix we took and the test or run that now covers it. Where the covering part 
      - Transient benches set gmin to 1e-15 and use no rshunt. The column bench prints VOUT's drift at count 0 over
        the window from the settling instant to the hold, so a leak shows as a figure.
      - column bench: row ``drift`` (at most 0.02 mV/us in magnitude) at the five corners and the settling row. In
-       the clean-clone CI run named in the README the count-0 drift was -0.0035 to +0.0018 mV/us and the settling
+       the clean-clone CI run named in the README (extracted core) the count-0 drift was -0.0035 to +0.0018 mV/us and the settling
        figure 0.007 to 0.021 mV. A copy of the column bench with 1 TOhm on every node gave 0.160 mV/us at tt; with
        ngspice's default gmin and no rshunt it gave the same figures as with 1e-15 (note "VOUT drift from a
        simulator leak on the column line").
@@ -199,7 +199,7 @@ the fix we took and the test or run that now covers it. Where the covering part 
        the column bench adds it to its own analog supply. The stand-in output buffers draw from a supply of their
        own.
      - column bench (row ``power``): 3.161 uW at tt, of which the logic is 0.037 uW, in the CI run named in the
-       README. The sleep-current part waits for the power-down mode (``powerdown`` in ``signoff/pending``).
+       README (extracted core, the logic's share from its transistors). The sleep-current part waits for the power-down mode (``powerdown`` in ``signoff/pending``).
    * - The Cf trim was fitted against bare row units. Drawn row units with the column line over their plates pick
        up their own share of coupling, which adds to Cu: a third of Cf's share breaks ``lsb_typical`` and
        ``mismatch_gain``.

@@ -16,10 +16,10 @@ project, extracted core).
 Fix: every transient bench sets `gmin = 1e-15` and no rshunt (`benches/transient.inc`), and the column bench prints
 VOUT's drift from the settling instant to the hold at count 0, where no plate moves and the open reset switch holds
 nothing (`column.drift_mv_per_us`, row `drift`, at most 0.02 mV/us in magnitude). With the fix the drift at count 0
-is -0.0035 to +0.0018 mV/us over the five corners and the settling figure 0.007 to 0.021 mV (clean-clone CI run,
-see the README).
+is -0.0035 to +0.0018 mV/us over the five corners and the settling figure 0.007 to 0.021 mV (clean-clone CI run
+named in the README, extracted core).
 
-gmin itself did not reach the line in these decks. The same scratch run with ngspice's default gmin (1e-12) and no
+gmin itself did not reach the line in these decks. The same scratch run (extracted core) with ngspice's default gmin (1e-12) and no
 rshunt gave figures equal to the last digit to those with 1e-15, and at ss_cold 1e-16 moved the count-0 drift only
 from -0.0035 to -0.0033 mV/us. A run with `reltol = 1e-5` at ss_cold gave -0.0034 mV/us. The drift left over, about
 1 pA into the line at ss_cold, therefore does not come from gmin or the time step. We have not split it into its

@@ -28,6 +28,6 @@ run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim (`bench
 adc_bridge inputs at half the supply and each output driven through a kit buffer. Both start from a 0.2 us supply
 ramp with each cell powered up into a seeded state, with gmin at 1e-15 and no shunts, and the testmode bench writes
 its weights through the write port. Both ran through at all five corners, in 5.5 to 6.4 minutes a corner in the
-clean-clone CI run named in the README, and no testmode row is open any more. The gates themselves stay in one short
+clean-clone CI run named in the README (extracted core), and no testmode row is open any more. The gates themselves stay in one short
 transistor bench, logic_spice (two rows, the write driver, the core and the mux), which ran through from a supply
 ramp at all five corners in the same run.

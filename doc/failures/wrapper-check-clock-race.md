@@ -7,5 +7,5 @@ RTL's processes and the gate netlist's primitives came out differently.
 
 Fix: the bench moves its inputs 4 ns before each clock edge, as the chip's registered sources do, and compares the
 outputs after both. It also starts RST_N high and then drops it, so the RTL's asynchronous reset sees an edge (note
-"Registers left unknown at time zero in Icarus"). The check then passed every one of its 40,000 comparisons, and it
+"Registers left unknown at time zero in Icarus"). The check (`make rtl-test`, gate netlist against RTL in Icarus) then passed every one of its 40,000 comparisons, and it
 fails every one with RST and RSTB swapped in a copy of the wrapper.
