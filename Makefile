@@ -3,7 +3,8 @@ BUILD := build
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
-STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc
+STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc \
+	benches/logic_spice_stimulus.inc benches/array_stimulus.inc
 
 .PHONY: all logic generated column test unit signoff clean
 
@@ -15,6 +16,9 @@ generated: spice/cf_array.sp $(STIMULI)
 
 spice/cf_array.sp: spice/cf_array.py
 	$(PYTHON) spice/cf_array.py $@
+
+benches/array_stimulus.inc: benches/array_bench.py
+	$(PYTHON) benches/array_bench.py $@
 
 benches/%_stimulus.inc: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $* $@
@@ -54,17 +58,21 @@ rtl-test: logic
 # LAYOUT
 .PHONY: layout
 all: layout
-layout: $(BUILD)/gds/core.gds
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds
 
-$(BUILD)/gds/core.gds: layout/core.py
+$(BUILD)/gds/core.gds: layout/core.py layout/draw.py
+$(BUILD)/gds/row_array.gds: layout/rows.py layout/draw.py
+
+$(BUILD)/gds/%.gds:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(BUILD)/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
-# The committed picture of the layout; remade by hand after a layout change.
+# The committed pictures of the layouts; remade by hand after a layout change.
 .PHONY: layout-plot
-layout-plot: $(BUILD)/gds/core.gds
+layout-plot: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core-layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/row_array.gds doc/row-array-layout.png --width 700 --window=-0.5,-0.5,11,18.2
 
 # CHECKS
 unit: all rtl-test

@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from measure import (MeasureError, count_misses, decode, drift, figure, inl, nominal_lsb, read_wrdata,  # noqa: E402
                      step_per_count, value_at, worst)
+import array_bench  # noqa: E402
 import stimulus  # noqa: E402
 from stimulus import SEQUENCES  # noqa: E402
 
@@ -130,8 +131,13 @@ def logic_spice(columns, vdd, evaluations):
     return [figure("weight_errors", int(weight_errors)), figure("zero_v", zero)]
 
 
-# The post scripts of the deck benches; the column command calls column() itself.
-BENCHES = {"mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice}
+def array(columns, vdd, edges):
+    return array_bench.figures(columns, vdd, edges)
+
+
+# The post scripts of the deck benches, each with the events it reads; the column command calls column() itself.
+BENCHES = {"mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice, "array": array}
+EVENTS = {"array": lambda: array_bench.schedule()[1]}
 
 
 def main(arguments):
@@ -142,7 +148,8 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        lines = BENCHES[bench](read_wrdata(folder / f"{bench}.dat"), vdd, SEQUENCES[bench]().evaluations)
+        events = EVENTS[bench]() if bench in EVENTS else SEQUENCES[bench]().evaluations
+        lines = BENCHES[bench](read_wrdata(folder / f"{bench}.dat"), vdd, events)
     except KeyError:
         print("figures: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1

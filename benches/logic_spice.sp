@@ -23,25 +23,11 @@ xctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0
 + PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE VLOGIC 0 column_ctrl
 
 * ROWS
-* The first and the last row, so every address bit moves. The other wordlines carry a row's wire load.
-xrow0 WL0 BL BLB ACT0 COL VDD 0 cim_row
-xrow15 WL15 BL BLB ACT15 COL VDD 0 cim_row
-xwl1 WL1 0 cparasitic c=1.5f
-xwl2 WL2 0 cparasitic c=1.5f
-xwl3 WL3 0 cparasitic c=1.5f
-xwl4 WL4 0 cparasitic c=1.5f
-xwl5 WL5 0 cparasitic c=1.5f
-xwl6 WL6 0 cparasitic c=1.5f
-xwl7 WL7 0 cparasitic c=1.5f
-xwl8 WL8 0 cparasitic c=1.5f
-xwl9 WL9 0 cparasitic c=1.5f
-xwl10 WL10 0 cparasitic c=1.5f
-xwl11 WL11 0 cparasitic c=1.5f
-xwl12 WL12 0 cparasitic c=1.5f
-xwl13 WL13 0 cparasitic c=1.5f
-xwl14 WL14 0 cparasitic c=1.5f
+* The whole array. The stimulus writes and reads the first and the last row, so every address bit moves, and the
+* other rows' ACT lines stay low.
+xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB
++ ACT0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ACT15 INJ COL VDD 0 row_array
 xwrite BL BLB PRE_N WEN DIN VDD 0 write_driver
-xinject INJ COL VDD 0 inj_cap
 
 * CORE AND MUX
 xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD 0 core

@@ -17,23 +17,8 @@ xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's dec
 * ROWS
 * Weights come from the power-up states set in the stimulus, so the wordlines stay low and the bitlines sit at
 * the precharge level.
-xrow0 0 VDD VDD ACT0 COL VDD 0 cim_row
-xrow1 0 VDD VDD ACT1 COL VDD 0 cim_row
-xrow2 0 VDD VDD ACT2 COL VDD 0 cim_row
-xrow3 0 VDD VDD ACT3 COL VDD 0 cim_row
-xrow4 0 VDD VDD ACT4 COL VDD 0 cim_row
-xrow5 0 VDD VDD ACT5 COL VDD 0 cim_row
-xrow6 0 VDD VDD ACT6 COL VDD 0 cim_row
-xrow7 0 VDD VDD ACT7 COL VDD 0 cim_row
-xrow8 0 VDD VDD ACT8 COL VDD 0 cim_row
-xrow9 0 VDD VDD ACT9 COL VDD 0 cim_row
-xrow10 0 VDD VDD ACT10 COL VDD 0 cim_row
-xrow11 0 VDD VDD ACT11 COL VDD 0 cim_row
-xrow12 0 VDD VDD ACT12 COL VDD 0 cim_row
-xrow13 0 VDD VDD ACT13 COL VDD 0 cim_row
-xrow14 0 VDD VDD ACT14 COL VDD 0 cim_row
-xrow15 0 VDD VDD ACT15 COL VDD 0 cim_row
-xinject 0 COL VDD 0 inj_cap
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VDD
++ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 0 COL VDD 0 row_array
 
 * CORE
 * Normal mode: TEST low, and the reset switch follows EVAL.

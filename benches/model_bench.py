@@ -43,7 +43,7 @@ def sources(run, step):
     lines += ["xinv_sample SAMPLE_N SAMPLE VBENCH 0 sg13g2_inv_1", "xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1"]
 
     # Every cell powers up holding a one.
-    nudges = [f"v(xrow{row}.q)={stimulus.NUDGE}" for row in range(stimulus.ROWS)]
+    nudges = [f"v(xarray.xrow{row}.q)={stimulus.NUDGE}" for row in range(stimulus.ROWS)]
     lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, stimulus.ROWS, 4)]
     lines.append(f".param tstop={(run.now + 1e-6) * 1e6:.6g}u ramp={stimulus.RAMP * 1e6:.6g}u tstep={step * 1e9:.6g}n")
     return "\n".join(lines) + "\n"

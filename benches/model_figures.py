@@ -13,7 +13,8 @@ PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 HOLD = re.compile(r"^hold (\w+) (\d+) (\S+) (\S+)$")
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                          r"interrupted due to error|Timestep too small|no such command|is not a valid .* line|"
-                         r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit",
+                         r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                         r"IC on non-existent node",
                          re.I | re.M)
 
 

@@ -30,6 +30,16 @@ xload14 0 BL BLB 0 COL VDD 0 cim_row
 xload15 0 BL BLB 0 COL VDD 0 cim_row
 xwrite BL BLB PRE_N WEN DIN VDD 0 write_driver
 
+* WIRE LOADS
+* The schematic rows carry no wiring, so the bench adds the estimate: 1 fF of each bitline and 0.6 fF of the column
+* line a row, 1.5 fF of WL and ACT across the row under test. The 0.3 fF on each plate is inside the row, where the
+* bench can't reach it, and is left out.
+xwire_bl BL 0 cparasitic c=16f
+xwire_blb BLB 0 cparasitic c=16f
+xwire_wl WL 0 cparasitic c=1.5f
+xwire_act ACT 0 cparasitic c=1.5f
+xwire_rows COL 0 cparasitic c=9.6f
+
 * COLUMN LINE
 * The amplifier's virtual ground is stood in for by VCM through the bench's 10 kOhm and Cf as one capacitor.
 xvcm VCM_SRC COL 0 rppd w=0.5u l=19u

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -29,9 +30,30 @@ def expand(source, folder, seen=()):
     return lines
 
 
+def flat_names(lines, netlist):
+    """Inner nets of .ic lines as the bench's netlist spells them. A drawn block's extraction is flat, so the
+    schematic's xdut.xarray.xrow0.q is xdut.xarray.xrow0_q there; signoff does the same for its own decks."""
+    nets = set(re.findall(r"[\w.]+", netlist.lower()))
+
+    def spelled(match):
+        parts = match[1].lower().split(".")
+        for split in range(1, len(parts) - 1):
+            flat = "_".join(parts[split:])
+            if flat in nets:
+                return f"v({'.'.join(parts[:split] + [flat])})"
+        return match[0]
+
+    return [re.sub(r"v\(([\w.]+)\)", spelled, line) if line.lower().startswith(".ic") else line for line in lines]
+
+
 def deck(source, folder, environment):
-    """The source deck with the corner's header and the bench's cells, and its own includes inlined."""
-    lines = expand(source, folder)
+    """The source deck with the corner's header and the bench's cells, its own includes inlined, and the inner
+    nets of its .ic lines spelled as the cells have them."""
+    try:
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise BenchError(f"the bench's cells can't be read: {error}") from None
+    lines = flat_names(expand(source, folder), netlist)
     body = [lines[0], f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"']
     path = folder / source.name
     path.write_text("\n".join(body + lines[1:]))

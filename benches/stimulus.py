@@ -238,7 +238,10 @@ SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode
              "logic_spice": logic_spice_sequence}
 LOGIC = {"column": True, "mismatch": False, "testmode": True, "logic_spice": True}
 BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "logic_spice": LOGIC_SPICE_ROWS}
-CELL_PREFIX = {"column": "xdut.", "mismatch": "", "testmode": "xdut.", "logic_spice": ""}
+# A cell's sides as each deck names them. signoff spells a drawn block's inner nets for the blocks that a deck
+# instantiates itself; inside cim_column the deck names the extracted array's own flat nets.
+CELL_SIDE = {"column": "xdut.xarray.xrow{row}_{side}", "mismatch": "xarray.xrow{row}.{side}",
+             "testmode": "xdut.xarray.xrow{row}_{side}", "logic_spice": "xarray.xrow{row}.{side}"}
 
 
 def sources(name):
@@ -258,8 +261,10 @@ def sources(name):
 
     # A small charge on one side of each cell at t = 0, with the supplies still at zero, decides how it powers up.
     # The benches with logic write their weights; the mismatch bench reads the power-up states.
+    # Every bench holds the whole array, so every cell gets its state, driven or not.
     states = power_up_states() if LOGIC[name] else [1] * ROWS
-    nudges = [f"v({CELL_PREFIX[name]}xrow{row}.{'q' if states[row] else 'qb'})={NUDGE}" for row in rows]
+    sides = [CELL_SIDE[name].format(row=row, side="q" if states[row] else "qb") for row in range(ROWS)]
+    nudges = [f"v({side})={NUDGE}" for side in sides]
     lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]
     lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u")
     if cycles := sequence.power_cycles:

@@ -32,22 +32,8 @@ vsampleb SAMPLE_N 0 pwl(0 0 {ramp} {vdd})
 
 * ROWS
 * Every row holds a one from its power-up state; all sixteen ACT lines rise together at t0.
-xrow0 0 VDD VDD ACT0 COL VDD 0 cim_row
-xrow1 0 VDD VDD ACT1 COL VDD 0 cim_row
-xrow2 0 VDD VDD ACT2 COL VDD 0 cim_row
-xrow3 0 VDD VDD ACT3 COL VDD 0 cim_row
-xrow4 0 VDD VDD ACT4 COL VDD 0 cim_row
-xrow5 0 VDD VDD ACT5 COL VDD 0 cim_row
-xrow6 0 VDD VDD ACT6 COL VDD 0 cim_row
-xrow7 0 VDD VDD ACT7 COL VDD 0 cim_row
-xrow8 0 VDD VDD ACT8 COL VDD 0 cim_row
-xrow9 0 VDD VDD ACT9 COL VDD 0 cim_row
-xrow10 0 VDD VDD ACT10 COL VDD 0 cim_row
-xrow11 0 VDD VDD ACT11 COL VDD 0 cim_row
-xrow12 0 VDD VDD ACT12 COL VDD 0 cim_row
-xrow13 0 VDD VDD ACT13 COL VDD 0 cim_row
-xrow14 0 VDD VDD ACT14 COL VDD 0 cim_row
-xrow15 0 VDD VDD ACT15 COL VDD 0 cim_row
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VDD
++ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 0 COL VDD 0 row_array
 xbuf_act0 ACT0 ACT_SRC VACT 0 sg13g2_buf_1
 xbuf_act1 ACT1 ACT_SRC VACT 0 sg13g2_buf_1
 xbuf_act2 ACT2 ACT_SRC VACT 0 sg13g2_buf_1
@@ -64,11 +50,10 @@ xbuf_act12 ACT12 ACT_SRC VACT 0 sg13g2_buf_1
 xbuf_act13 ACT13 ACT_SRC VACT 0 sg13g2_buf_1
 xbuf_act14 ACT14 ACT_SRC VACT 0 sg13g2_buf_1
 xbuf_act15 ACT15 ACT_SRC VACT 0 sg13g2_buf_1
-xinject 0 COL VDD 0 inj_cap
-.ic v(xrow0.q)=0.3 v(xrow1.q)=0.3 v(xrow2.q)=0.3 v(xrow3.q)=0.3
-.ic v(xrow4.q)=0.3 v(xrow5.q)=0.3 v(xrow6.q)=0.3 v(xrow7.q)=0.3
-.ic v(xrow8.q)=0.3 v(xrow9.q)=0.3 v(xrow10.q)=0.3 v(xrow11.q)=0.3
-.ic v(xrow12.q)=0.3 v(xrow13.q)=0.3 v(xrow14.q)=0.3 v(xrow15.q)=0.3
+.ic v(xarray.xrow0.q)=0.3 v(xarray.xrow1.q)=0.3 v(xarray.xrow2.q)=0.3 v(xarray.xrow3.q)=0.3
+.ic v(xarray.xrow4.q)=0.3 v(xarray.xrow5.q)=0.3 v(xarray.xrow6.q)=0.3 v(xarray.xrow7.q)=0.3
+.ic v(xarray.xrow8.q)=0.3 v(xarray.xrow9.q)=0.3 v(xarray.xrow10.q)=0.3 v(xarray.xrow11.q)=0.3
+.ic v(xarray.xrow12.q)=0.3 v(xarray.xrow13.q)=0.3 v(xarray.xrow14.q)=0.3 v(xarray.xrow15.q)=0.3
 
 * CORE
 xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB EVAL_N EVAL VDD 0 core

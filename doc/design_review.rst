@@ -206,12 +206,16 @@ the fix we took and the test or run that now covers it. Where the covering part 
      - medium
      - The array bench prints the extracted unit's charge per VDD step on COL, and the core's trim is fitted again
        to it, or the upper metal is kept off the row units' rims.
-     - not built yet: the row array is not drawn (``row_array`` in ``signoff/pending``).
+     - array bench (``signoff/rows.toml``): the extracted unit reads 6.55 fF at tt against 6.32 fF on the
+       schematic, although only the TopMetal2 spine crosses the rims. Cf was fitted again, to 47 full units with
+       its wiring (note "Row units larger than Cf's once drawn"), and ``lsb_typical``, ``mismatch_gain``, ``inl``
+       and ``offset`` are judged on the extracted core and array in the CI run named in the README.
    * - The row-unit fault stops acting once the rows are drawn, because it patches ``spice/cim_row.sp`` alone.
      - medium
      - The patch edits ``layout/rows.py`` too, and its build redraws the array.
-     - not built yet: waits for the drawn array (``row_array`` in ``signoff/pending``). Until then the fault patches
-       the schematic that the benches simulate, and ``model_gain`` catches it.
+     - ``signoff run signoff/column.toml``: the fault ``row_unit_long`` draws the unit 2.5 um long in
+       ``spice/cim_row.sp`` and ``layout/rows.py``, its build redraws both layouts, and ``model_gain`` catches it
+       on the extracted array. The mismatch, model, tpin_step and logic_spice decks instantiate ``row_array``.
    * - In power-down the second stage keeps running. Pulling NB to VSS stops the tail and the sinks, but nothing
        drives X, so XM2 keeps sourcing about 1.5 uA into VOUT and the park switch.
      - high

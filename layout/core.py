@@ -1,88 +1,16 @@
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from draw import begin, boxes, hwire, label, place, rect, square, stack, via, vwire, well_tie, write
 
 OUTPUT = "build/gds/core.gds"
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
-    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
-    "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0),
-}
-TEXT_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+begin("core")
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, net, x, y):
-    number = TEXT_LAYERS[layer]
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(snap(x) - 0.05, snap(y) - 0.05, snap(x) + 0.05, snap(y) + 0.05))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
-
-
-def place(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"no PCell {name}: KLAYOUT_PATH must name the kit's klayout folder")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def boxes(cell, layer, x=0.0, y=0.0):
-    found = set()
-    shapes = cell.begin_shapes_rec(index[layer])
-    while not shapes.at_end():
-        box = shapes.shape().dbbox().transformed(shapes.dtrans())
-        found.add((round(box.left + x, 3), round(box.bottom + y, 3), round(box.right + x, 3), round(box.top + y, 3)))
-        shapes.next()
-    return sorted(found)
-
-
-# VIAS AND WIRES
-# Every via gets 0.05 um of metal on each side, so no endcap rule needs a direction.
-
-CUTS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
-
-
-def via(cut, x, y):
-    lower, upper = CUTS[cut]
-    square(cut, x, y, 0.19)
-    square(lower, x, y, 0.29)
-    square(upper, x, y, 0.29)
-
-
-def stack(x, y, first, last):
-    order = ["via1", "via2", "via3", "via4"]
-    cuts = order[order.index(first):order.index(last) + 1]
-    for cut in cuts:
-        via(cut, x, y)
-    for cut in cuts[1:]:
-        rect(CUTS[cut][0], x - 0.145, y - 0.3, x + 0.145, y + 0.3)  # minimum area of the landing in between
-
-
-def hwire(layer, y, x1, x2, width=0.29):
-    rect(layer, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width=0.29):
-    rect(layer, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
-
+# RISERS
 
 def riser(x, ys, m4=None):
     """Metal3 at x through Metal2 tracks at ys, optionally up to a Metal4 line at m4."""
@@ -186,16 +114,6 @@ def nmos(*args, **kwargs):
 
 def pmos(*args, **kwargs):
     return Mos("pmos", *args, **kwargs)
-
-
-def well_tie(x1, x2, y):
-    """N+ bar in a well, with contacts every 0.34 um."""
-    rect("activ", x1, y - 0.25, x2, y + 0.25)
-    count = int((x2 - x1 - 0.3) / 0.34) + 1
-    start = (x1 + x2) / 2 - (count - 1) * 0.17
-    for i in range(count):
-        square("cont", start + 0.34 * i, y, 0.16)
-    rect("m1", x1 + 0.07, y - 0.15, x2 - 0.07, y + 0.15)
 
 
 # ROW A: LONG BOTTOM DEVICES OF THE NB MIRRORS
@@ -365,22 +283,17 @@ label("m3", "VOUT", vout_x, 8.0)
 # TopMetal1 over VOUT Metal5 adds to Cf, so the units of a row sit at the MIM spacing and share
 # one bottom plate, the rows are joined only through the dummy columns, and the row strips meet
 # one TopMetal1 comb with a single TopVia2 to the column line.
-# The first unit of rows 3 and 4 joins the dummy ring. The wiring between COL and VOUT adds about
-# 2.5 units to Cf, so 46 units give the step of 48 (column 2 sits 2.95 um from column 1 to keep
-# the TopMetal1 space to those two dummies' contacts). The first unit of row 5 is 1.4 um square,
-# centred on its grid position, and takes the last percent of the step's shortfall.
-TRIMMED_ROWS = (3, 4)
-SMALL_UNIT, SMALL_SIZE = (5, 1), 1.4
+# The first unit of row 5 joins the dummy ring, so 47 units carry the feedback. The wiring between
+# COL and VOUT adds about 2.5 units to Cf and the column line over each row unit's plate about 3.5 %
+# to the row units, so 47 units give the step of 48 (column 2 sits 2.95 um from column 1 to keep
+# the TopMetal1 space to that dummy's contact).
+TRIMMED_ROWS = (5,)
 ARRAY_X, ARRAY_Y = 50.5, 0.0
 COLUMN_X = [0.0, 2.95, 5.9] + [5.9 + 2.6 * i for i in range(1, 7)] + [5.9 + 2.6 * 6 + 2.95]
 ROW_Y = [3.45 * i for i in range(8)]
 for row, y in enumerate(ROW_Y):
-    for column, x in enumerate(COLUMN_X):
-        if (row, column) == SMALL_UNIT:
-            inset = (2.0 - SMALL_SIZE) / 2
-            place("cmim", ARRAY_X + x + inset, ARRAY_Y + y + inset, w=f"{SMALL_SIZE}u", l=f"{SMALL_SIZE}u")
-        else:
-            place("cmim", ARRAY_X + x, ARRAY_Y + y, w="2u", l="2u")
+    for x in COLUMN_X:
+        place("cmim", ARRAY_X + x, ARRAY_Y + y, w="2u", l="2u")
     rect("m5", ARRAY_X - 0.6, ARRAY_Y + y - 0.6, ARRAY_X + COLUMN_X[-1] + 2.6, ARRAY_Y + y + 2.6)
 for y in ROW_Y[:-1]:
     for x in (COLUMN_X[0], COLUMN_X[-1]):
@@ -432,5 +345,4 @@ via("via4", vout_tab, Y_VOUT)
 label("m1", "VDD", 20.0, TIE_VDD)
 label("m1", "VSS", 20.0, TIE_VSS)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+write(OUTPUT)

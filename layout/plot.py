@@ -1,20 +1,27 @@
+import argparse
 import os
-import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/core-layout.png"
-width = 1200
+parser = argparse.ArgumentParser(description="draws a layout into a PNG")
+parser.add_argument("gds", nargs="?", default="build/gds/core.gds")
+parser.add_argument("png", nargs="?", default="doc/core-layout.png")
+parser.add_argument("--width", type=int, default=1200, help="pixels across")
+parser.add_argument("--window", help="x1,y1,x2,y2 in um, the part of the cell drawn; the whole cell by default")
+arguments = parser.parse_args()
 
 view = lay.LayoutView()
-view.load_layout(gds, True)
+view.load_layout(arguments.gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-height = round(width * box.height() / box.width())
-view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
+if arguments.window:
+    box = db.DBox(*map(float, arguments.window.split(",")))
+else:
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+height = round(arguments.width * box.height() / box.width())
+view.save_image_with_options(arguments.png, arguments.width, height, 0, 1, 0, box, False)

@@ -6,12 +6,11 @@ import sys
 ROWS = 6
 COLUMNS = 8
 UNIT = "w=2.0u l=2.0u"
-SMALL_UNIT = "w=1.4u l=1.4u"
 
-# The drawn wiring between COL and OUT adds about 2.5 units to Cf, so two grid
-# positions are dummies and one unit is smaller, and the step per count stays VDD/48.
-TRIMMED = {(3, 1), (4, 1)}
-SMALL = (5, 1)
+# The drawn wiring between COL and OUT adds about 2.5 units to Cf, and the column line
+# over each row unit's plate about 3.5 % to the row units, so one grid position is a
+# dummy and the step per count stays VDD/48.
+TRIMMED = {(5, 1)}
 
 
 def netlist():
@@ -30,8 +29,7 @@ def netlist():
         for column in range(COLUMNS + 2):
             inside = 0 < row <= ROWS and 0 < column <= COLUMNS and (row, column) not in TRIMMED
             if inside:
-                size = SMALL_UNIT if (row, column) == SMALL else UNIT
-                units.append(f"XCU_{row}_{column} COL OUT cap_cmim {size}")
+                units.append(f"XCU_{row}_{column} COL OUT cap_cmim {UNIT}")
             else:
                 dummies.append(f"XCD_{row}_{column} OUT OUT cap_cmim {UNIT}")
 

@@ -16,15 +16,4 @@ XGND plate qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ holds the plate at 0 V for 
 * UNIT CAPACITOR
 XCU COL plate cap_cmim w=2.0u l=2.0u
 
-* WIRE LOADS
-* Row pitch 5 um along the column and row width 10 um. COL 0.12 fF/um on the upper metal, BL and BLB
-* 0.2 fF/um on Metal2 between neighbours, WL and ACT 0.15 fF/um across the row, all taken to ground.
-* ACT must not cross under COL without a shield, because that coupling moves column charge whatever the weight.
-XWCOL COL VSS cparasitic c=0.6f
-XWBL BL VSS cparasitic c=1.0f
-XWBLB BLB VSS cparasitic c=1.0f
-XWWL WL VSS cparasitic c=1.5f
-XWACT ACT VSS cparasitic c=1.5f
-XWPLATE plate VSS cparasitic c=0.3f $ bottom plate to substrate and its via stack
-
 .ends cim_row

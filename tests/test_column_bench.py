@@ -62,6 +62,7 @@ def test_deck_inlines_nested_includes_and_the_root(tmp_path):
     (tmp_path / "deck.sp").write_text("Title\n.include fixture.sp\n.end\n")
     (tmp_path / "fixture.sp").write_text('* fixture\n.include inner.sp\n.model m d_cosim sim_args=["$ROOT/x.vvp"]\n')
     (tmp_path / "inner.sp").write_text("r1 a 0 1k\n")
+    (tmp_path / "cells.spice").write_text("")
     run = tmp_path / "run"
     run.mkdir()
     lines = spice_run.deck(tmp_path / "deck.sp", run, environment).read_text().split("\n")
@@ -71,7 +72,8 @@ def test_deck_inlines_nested_includes_and_the_root(tmp_path):
 
 
 def test_deck_prefers_the_run_folder(tmp_path):
-    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    (tmp_path / "cells.spice").write_text("")
     (tmp_path / "deck.sp").write_text("Title\n.include stimulus.inc\n")
     (tmp_path / "stimulus.inc").write_text("* beside the deck\n")
     run = tmp_path / "run"
@@ -80,9 +82,36 @@ def test_deck_prefers_the_run_folder(tmp_path):
     assert "* in the run folder" in spice_run.deck(tmp_path / "deck.sp", run, environment).read_text()
 
 
+NETLIST = """.subckt row_array WL0 BL BLB ACT0 INJ COL VDD VSS
+X0 xrow0_qb xrow0_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 xrow1_q xrow1_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_inner_nets_of_a_flat_block_are_joined():
+    lines = [".ic v(xdut.xarray.xrow0.q)=0.3 v(xarray.xrow1.qb)=0.3", "save v(xdut.xarray.xrow0.q)"]
+    assert spice_run.flat_names(lines, NETLIST) == [
+        ".ic v(xdut.xarray.xrow0_q)=0.3 v(xarray.xrow1_qb)=0.3", "save v(xdut.xarray.xrow0.q)"]
+
+
+def test_inner_nets_of_a_schematic_stay_as_they_are():
+    schematic = ".subckt cim_row WL BL BLB ACT COL VDD VSS\nXPDQ q qb VSS VSS sg13_lv_nmos\n.ends\n"
+    lines = [".ic v(xarray.xrow0.q)=0.3 v(vout)=0.75"]
+    assert spice_run.flat_names(lines, schematic) == lines
+
+
+def test_deck_fails_without_its_cells(tmp_path):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    (tmp_path / "deck.sp").write_text("Title\n")
+    with pytest.raises(spice_run.BenchError):
+        spice_run.deck(tmp_path / "deck.sp", tmp_path, environment)
+
+
 @pytest.mark.parametrize("inner", ["", ".include deck.sp\n"])
 def test_deck_fails_on_a_missing_or_circular_include(tmp_path, inner):
-    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    (tmp_path / "cells.spice").write_text("")
     (tmp_path / "deck.sp").write_text("Title\n.include inner.sp\n")
     if inner:
         (tmp_path / "inner.sp").write_text(inner)

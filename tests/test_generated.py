@@ -24,12 +24,12 @@ def test_committed_feedback_array_matches_its_generator():
     assert (ROOT / "spice" / "cf_array.sp").read_text() == generator.netlist()
 
 
-def test_feedback_array_has_46_units_one_small_on_the_column_in_a_ring_of_dummies():
+def test_feedback_array_has_47_units_on_the_column_in_a_ring_of_dummies():
     text = (ROOT / "spice" / "cf_array.sp").read_text()
     units = [line for line in text.split("\n") if line.startswith("X") and " COL OUT cap_cmim" in line]
     dummies = [line for line in text.split("\n") if line.startswith("X") and " OUT OUT cap_cmim" in line]
-    assert len(units) == 46
-    assert sum("w=1.4u l=1.4u" in line for line in units) == 1
+    assert len(units) == 47
+    assert all("w=2.0u l=2.0u" in line for line in units)
     assert len(units) + len(dummies) == 8 * 10
 
 

@@ -33,6 +33,11 @@ def test_stopped_transient_fails():
     assert "Timestep too small" in failures[0]
 
 
+def test_an_initial_condition_on_no_node_fails():
+    failures = model_figures.spice_failures(case("model_ngspice_ic_lost.log"))
+    assert failures and "xarray.xrow0.q" in failures[0]
+
+
 def test_noise_parts_are_read():
     found = model_figures.printed(case("model_noise.log"), model_bench.NOISE_PARTS)
     assert found["output_uv"] == pytest.approx(386.909)
@@ -219,7 +224,7 @@ def test_sequence_raises_rows_and_the_unit_at_t0():
     assert run.timeline.changes["INJ"][1:] == [(pytest.approx(unit.t0), 1),
                                                (pytest.approx(unit.start + 8e-6 + 0.5e-6), 0)]
     text = model_bench.sources(run, 5e-9)
-    assert text.count(".ic ") == 4 and "v(xrow15.q)=0.3" in text
+    assert text.count(".ic ") == 4 and "v(xarray.xrow15.q)=0.3" in text
     assert "xbuf_inj INJ INJ_SRC VACT 0 sg13g2_buf_1" in text
     assert "tstep=5n" in text
 
