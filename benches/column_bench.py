@@ -29,7 +29,8 @@ def main():
     try:
         folder, vdd = environment_of(environment)
 
-        # The logic's transistor run is short, so it goes beside the column run.
+        # The logic's transistor run is short, so it goes beside the column run. It gives the logic's supply current
+        # and its own write and read of rows 0 and 15.
         with ThreadPoolExecutor(max_workers=2) as pool:
             column = pool.submit(ngspice, BENCHES / "column.sp", folder / "column", environment)
             logic = pool.submit(ngspice, BENCHES / "logic_spice.sp", folder / "logic", environment)
@@ -37,6 +38,8 @@ def main():
 
         columns = read_wrdata(folder / "column" / "column.dat")
         lines = figures.column(columns, vdd, SEQUENCES["column"]().evaluations) + power(column_log, logic_log)
+        lines += [f"logic_{line}" for line in figures.logic_spice(read_wrdata(folder / "logic" / "logic_spice.dat"),
+                                                                  vdd, SEQUENCES["logic_spice"]().evaluations)]
     except (BenchError, MeasureError, ValueError) as error:
         print(f"column_bench: {error}", file=sys.stderr)
         return 1

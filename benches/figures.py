@@ -135,8 +135,9 @@ def array(columns, vdd, edges):
     return array_bench.figures(columns, vdd, edges)
 
 
-# The post scripts of the deck benches, each with the events it reads; the column command calls column() itself.
-BENCHES = {"mismatch": mismatch, "testmode": testmode, "logic_spice": logic_spice, "array": array}
+# The post scripts of the deck benches, each with the events it reads; the column command calls column() and
+# logic_spice() itself.
+BENCHES = {"mismatch": mismatch, "testmode": testmode, "array": array}
 EVENTS = {"array": lambda: array_bench.schedule()[1]}
 
 

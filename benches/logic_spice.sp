@@ -5,6 +5,10 @@ Tansum column_ctrl as transistors: writes into two rows, evaluations, reset swit
 .include long_transient.inc
 .include logic_spice_stimulus.inc
 
+* Relative tolerance at 1e-5. With the whole array, the run stopped 77 ns into the ramp at ss_cold with "timestep
+* too small" at the CLK buffer at the configuration's 1e-4, however the cells powered up.
+.option reltol=1e-5
+
 * SUPPLIES
 * The logic draws from VLOGIC alone, so its current is measured apart from the column's.
 vdd VDD 0 pwl(0 0 {ramp} {vdd})

@@ -9,3 +9,13 @@ beside the column deck; extracted core and array).
 Fix: every bench's stimulus gives each of the 16 cells its power-up state, whether the bench drives that row or
 not. A copy of the failing deck with the 16 initial conditions ran through at tt in 123 s, with the logic's power
 at 0.037 uW as before.
+
+The clean-clone CI run of commit 898edfe then stopped logic_spice 77 ns into the ramp at ss_cold, at the same node,
+with all 16 cells given their states. Copies of that deck stopped at the same instant with no initial condition
+at all, with two, and with the schematic array in place of the extraction; with the ramp stretched to 0.5 us,
+with gmin at 1e-12, with trapezoidal integration and with more Newton iterations they stopped too, only later or
+earlier. They ran through with a relative tolerance of 1e-5 (248 s), with a charge tolerance of 1e-16 C (321 s)
+and with first-order Gear (361 s), and with the states nudged by 0.1 V in place of 0.3 V, which we take for luck.
+
+Fix: logic_spice runs at a relative tolerance of 1e-5, the cheapest of the three. The other long benches keep the
+configuration's 1e-4.
