@@ -6,8 +6,8 @@ an analog level of 25 mV per count at 1.2 V, so the classifier's multiply-accumu
 
 Each row is a 6T cell that switches one cap_cmim unit onto a shared column line. When the weight is one, a
 transmission gate passes the row's activation to the unit's bottom plate, and when it is zero an NMOS grounds the
-plate. A two-stage Miller charge amplifier reads the line through a feedback capacitor of 46 units and its wiring (about
-48 units in all), so the output falls from VCM by about VDD/48 per count. Its nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of
+plate. A two-stage Miller charge amplifier reads the line through a feedback capacitor of 47 units and its wiring,
+fitted to the drawn row units, so the output falls from VCM by VDD/48 per count. Its nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of
 the second stage, so Rz stays a fixed multiple of 1/gm2 and the left-half-plane zero stays on the second pole across
 corners. A test mode lets the production tester write weights and read the column at TPIN.
 
@@ -15,11 +15,11 @@ corners. A test mode lets the production tester write weights and read the colum
                  ACT[15:0]                         cf_array (48 Cu)
                      |                        +-------||-------+
    WL[15:0]    +-----v-----+                  |                |
- ------------->|  cim_row  |                  +--reset_switch--+
-   BL, BLB     |   x 16    |---- COL ---------+                |
- +------------>|           |                  |   +-------+    |
- | write_driver+-----------+     inj_cap ---->+---| - ota |----+---- VOUT --> ADC (1 pF)
- |                                                | +     |    |
+ ------------->| row_array |                  +--reset_switch--+
+   BL, BLB     | cim_row   |---- COL ---------+                |
+ +------------>|  x 16,    |                  |   +-------+    |
+ | write_driver| inj_cap   |<-- INJ           +---| - ota |----+---- VOUT --> ADC (1 pF)
+ |             +-----------+                    | +     |    |
  | column_ctrl (synthesised logic)          VCM --+-------+    +---- test_mux --> TPIN (2 pF)
  |   WL, PRE_N, WEN, DIN, RST, SEL, INJ                ^ VRZ, VRZ2
  +------------------------------------------     rz_bias (replica of the second stage)
@@ -28,64 +28,76 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-26 (commit 154e628, 1017 s for all of CI on 8 cores). Every locked row and every row of the project's own is measured at every corner it binds
-at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the worst value over the corners where
-the row binds. signoff's status reads "on the schematic" because the rows, the write driver, the injection unit and
-the mux are still schematics with estimated wire loads. The last column says how the core was simulated: every
-bench that instantiates the core simulates the netlist extracted from its layout, and only the ota bench uses the
-OTA's schematic alone.
+2026-12-26 (commit ebf1df6, 1557 s for all of CI on 8 cores). Every locked row and every row of the project's own is
+measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the
+worst value over the corners where the row binds. signoff's status reads "on the schematic" because the write
+driver and the test mux are still schematics. The last column names the blocks that the row's bench simulates from
+their extracted layouts: every bench that instantiates the core or the row array simulates the netlist extracted
+from its layout, and only the ota bench uses the OTA's schematic alone.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| counts 0 to 16 not read within 0.5 LSB of their step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| cells whose stored weight differs from the written pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| output step per count at 1.2 V | at least 24.5, at most 25.5 | 24.972 | mV | tt | 24.972 | 24.972 | met on the schematic | extracted |
-| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.00081475 | LSB | ff_hot | 0.00020713 | 0.00081475 | met on the schematic | extracted |
-| INL, stretch goal | at most 0.1 | 0.00081475 | LSB | ff_hot | 0.00020713 | 0.00081475 | met on the schematic (stretch) | extracted |
-| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 0.020979 | mV | ff_hot | 0.0074114 | 0.020979 | met on the schematic | extracted |
-| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 78.104 | deg | ff_hot | 78.104 | 85.174 | met on the schematic | extracted |
-| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.849 | deg | ff_hot | 75.849 | 82.359 | met on the schematic | extracted |
+| counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| counts 0 to 16 not read within 0.5 LSB of their step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| cells whose stored weight differs from the written pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| output step per count at 1.2 V | at least 24.5, at most 25.5 | 25.087 | mV | tt | 25.087 | 25.087 | met on the schematic | core, array |
+| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.0010722 | LSB | fs_cold | 0.00075871 | 0.0010722 | met on the schematic | core, array |
+| INL, stretch goal | at most 0.1 | 0.0010722 | LSB | fs_cold | 0.00075871 | 0.0010722 | met on the schematic (stretch) | core, array |
+| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 0.021439 | mV | ff_hot | 0.0059049 | 0.021439 | met on the schematic | core, array |
+| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 77.962 | deg | ff_hot | 77.962 | 85.09 | met on the schematic | core |
+| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.697 | deg | ff_hot | 75.697 | 82.152 | met on the schematic | core |
 | OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
-| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 5.8951 | mV | ff_hot, 3sigma of 30 samples | -2.1889 | 5.8951 | met on the schematic | extracted |
-| column power at 100 kHz evaluation rate | at most 5 | 3.161 | uW | tt | 3.161 | 3.161 | met on the schematic | extracted |
-| column power, stretch goal | at most 3.5 | 3.161 | uW | tt | 3.161 | 3.161 | met on the schematic (stretch) | extracted |
-| test-mode output against normal-mode output, worst count | at most 0.5 | 0.025797 | LSB | sf_hot | 0.018978 | 0.025797 | met on the schematic | extracted |
-| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 387.46 | uV | tt | 365.29 | 429.73 | measured on the schematic (stretch) | extracted |
-| real-number model against the transistors' output, worst count | at most 3 | 0.051461 | mV | sf_hot | 0.021307 | 0.051461 | met on the schematic | extracted |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 7.3333 | mV | ff_hot, 3sigma of 30 samples | -4.6624 | 7.3333 | met on the schematic | core, array |
+| column power at 100 kHz evaluation rate | at most 5 | 3.1617 | uW | tt | 3.1617 | 3.1617 | met on the schematic | core, array |
+| column power, stretch goal | at most 3.5 | 3.1617 | uW | tt | 3.1617 | 3.1617 | met on the schematic (stretch) | core, array |
+| test-mode output against normal-mode output, worst count | at most 0.5 | 0.045888 | LSB | ff_hot | 0.036673 | 0.045888 | met on the schematic | core, array |
+| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 385.79 | uV | tt | 363.81 | 427.52 | measured on the schematic (stretch) | core |
+| real-number model against the transistors' output, worst count | at most 3 | 0.051106 | mV | sf_hot | 0.021254 | 0.051106 | met on the schematic | core, array |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 | 489.05 | ns | tt | 489.05 | 489.05 | met |  |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1112 | ns | tt | 0.1112 | 0.1112 | met |  |
 | router DRC violations and unrouted nets | at most 0 | 0 |  | tt | 0 | 0 | met |  |
-| phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.164 | deg | ff_hot | 67.164 | 70.243 | met on the schematic | extracted |
-| VOUT's drift from the settling instant to the hold at count 0, where nothing should move it | at least -0.02, at most 0.02 | -0.0034784 | mV/us | ss_cold | -0.0034784 | 0.0018478 | met on the schematic | extracted |
-| weights written and read back wrong with column_ctrl as transistors, two rows, each value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | 0.001721 | mV | fs_cold | -0.00028334 | 0.001721 | met on the schematic | extracted |
-| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.015543 | LSB | sf_hot sample 9 | 0.00043174 | 0.015543 | met on the schematic | extracted |
-| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | -1.1946 | % | ff_hot, 3sigma of 30 samples | -1.1946 | 0.87206 | met on the schematic | extracted |
-| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 | 0.014555 | LSB | sf_hot | 0.0064187 | 0.014555 | met on the schematic | extracted |
-| closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 0.99365 |  | ff_hot | 0.99365 | 1.0032 | met on the schematic | extracted |
-| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 | 0.99256 | LSB | ff_hot | 0.99256 | 1.0025 | met on the schematic | extracted |
-| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 | 8.66e-05 | mV | ff_hot | 3.28e-06 | 8.66e-05 | met on the schematic | extracted |
-| holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3501 | mV | ss_cold | 0.043 | 0.3501 | met on the schematic | extracted |
+| phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.165 | deg | ff_hot | 67.165 | 70.244 | met on the schematic | core |
+| VOUT's drift from the settling instant to the hold at count 0, where nothing should move it | at least -0.02, at most 0.02 | -0.003145 | mV/us | ss_cold | -0.003145 | 0.0017918 | met on the schematic | core, array |
+| weights written and read back wrong with column_ctrl as transistors, two rows, each value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | -0.0040868 | mV | sf_hot | -0.0040868 | -0.00027337 | met on the schematic | core, array |
+| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.014124 | LSB | sf_hot sample 4 | 0.00029961 | 0.014124 | met on the schematic | core, array |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | 0.89248 | % | ss_cold, 3sigma of 30 samples | -0.18998 | 0.89248 | met on the schematic | core, array |
+| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 | 0.014535 | LSB | sf_hot | 0.0063733 | 0.014535 | met on the schematic | core, array |
+| closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 1.0047 |  | ss_cold | 1.0021 | 1.0047 | met on the schematic | core, array |
+| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 | 1.002 | LSB | ss_cold | 0.99862 | 1.002 | met on the schematic | core, array |
+| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 | 8.68e-05 | mV | ff_hot | 3.31e-06 | 8.68e-05 | met on the schematic | core, array |
+| holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3548 | mV | ss_cold | 0.0418 | 0.3548 | met on the schematic | core, array |
 
 The column and testmode benches run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim, with
 every analog block as transistors or extraction, from a supply ramp (see Benches). In the same run the count-0
-drift of VOUT from the settling instant to the hold (row `drift`) was -0.0035 to +0.0018 mV/us over the five
-corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0014 to +0.0039 mV/us, so
-the settling figure (0.007 to 0.021 mV) no longer carries the ramp that 1 TOhm shunts once put on VOUT. The column power at tt (3.161 uW) is the
-column bench's analog supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.037
-uW), see Benches.
+drift of VOUT from the settling instant to the hold (row `drift`) was -0.0031 to +0.0018 mV/us over the five
+corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0010 to +0.0040 mV/us, so the
+settling figure (0.006 to 0.021 mV) carries no leak. The column power at tt (3.162 uW) is the column bench's analog
+supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.037 uW), see Benches.
+
+The drawn row array alone (`signoff run signoff/rows.toml`, same CI run) passes: the kit's DRC deck with no marker,
+LVS, extraction, no marker from the project's own LU.b and wide-line scripts, and the array bench on the extraction
+at tt, ss_cold and ff_hot. An ACT edge of a row holding zero puts at most 0.0013 LSB on COL (row `act_coupling`,
+limit 0.05 LSB), the unit moves 6.55 fF times VDD at tt (7.15 fF at ss_cold, 5.95 fF at ff_hot, against 6.32 fF
+for the schematic unit at tt), the 16 units lie within 0.17 % of each other, and the injection unit moves 0.998 of
+a row's unit. The planted layout fault (ACT7 taken across the unit column on TopMetal1 under the column line, with
+no shield) reads 0.12 to 0.15 LSB and is caught by `act_coupling`.
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker,
 LVS, extraction, a reset-phase margin of 67.2 to 68.8 degrees at tt, ss_cold and ff_hot, no marker from the
 project's own LU.b and wide-line scripts, and the planted layout fault (crossed input-pair drains) caught by LVS.
 The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`. The three planted
-faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um long, the mux step decoded one
-evaluation late) are caught by `phase_margin_adc`, `model_gain` and `logic_bench`. The datasheet is
-`doc/datasheet.md`.
+faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um long in the schematic and the
+array's layout, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` (1.24 on
+the extracted array) and `logic_bench`. The datasheet is `doc/datasheet.md`.
+
+CI took 1557 s, over the 20 minutes that we aim at: the logic_spice run of the column command now holds the whole
+extracted array and runs at a relative tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole
+array"), and signoff starts the testmode bench only after the column and mismatch benches, so the two long benches
+run one after the other.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -98,18 +110,18 @@ The sign-off command `signoff` must be on PATH. It judges every figure against t
 means that every failure is listed in `signoff/pending`.
 
 The build also needs ngspice with its d_cosim library for Icarus (`ivlng.so`, installed with ngspice), Yosys (with
-read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn core), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
+read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn core and row array), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
 matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | synthesises column_ctrl to sg13g2 cells, writes its SPICE netlist and compiles its gate netlist for the co-simulated benches, regenerates the Cf array and the bench stimuli, and draws the core into `build/gds/core.gds` |
-| `make column` | runs the whole column at the typical corner, with the extracted core and the logic in Icarus, and prints its counts and figures |
+| `make` | synthesises column_ctrl to sg13g2 cells, writes its SPICE netlist and compiles its gate netlist for the co-simulated benches, regenerates the Cf array and the bench stimuli, and draws the core and the row array into `build/gds/core.gds` and `build/gds/row_array.gds` |
+| `make column` | runs the whole column at the typical corner, with the extracted core and array and the logic in Icarus, and prints its counts and figures |
 | `make unit` | RTL bench in Icarus, the co-simulation wrapper against the RTL, and the unit tests of the measurement scripts and own layout rules |
 | `make test` | everything CI runs: build, unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make layout-plot` | redraws `doc/core-layout.png` from the GDS |
+| `make layout-plot` | redraws `doc/core-layout.png` and `doc/row-array-layout.png` from the GDS |
 | `make model` | the model bench at the typical corner: block runs, the real-number model in Icarus and the transistor column |
 | `make flow` | column_ctrl through the kit's stock OpenROAD flow at the slow and fast corners, with its slack and routing figures |
 | `make datasheet` | redraws the datasheet's plots from the last whole sign-off run in `build/signoff/column` |
@@ -120,12 +132,12 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, the core and the top level `cim_column`; `cf_array.sp` is written by `cf_array.py` |
+| `spice/` | one hand-written subcircuit per block, the core, the row array and the top level `cim_column`; `cf_array.sp` is written by `cf_array.py` |
 | `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode and test sequencer), its Yosys script and the writer of its SPICE netlist |
 | `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
 | `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
-| `layout/` | `core.py`, the klayout.db script that draws the core, `plot.py`, and the own rule scripts in `rules/` |
-| `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generator (`stimulus.py`, which writes the `*_stimulus.inc` files), the column and model commands and the measurement scripts |
+| `layout/` | `core.py` and `rows.py`, the klayout.db scripts that draw the core and the row array, `draw.py` with the drawing primitives they share, `plot.py`, and the own rule scripts in `rules/` |
+| `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generators (`stimulus.py` and `array_bench.py`, which write the `*_stimulus.inc` files), the column and model commands and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | unit tests, the RTL benches, test inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | the datasheet and its plots (`plots.py`), design review, crossing corners, own layout rules and notes on design failures |
@@ -136,13 +148,32 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 
 `layout/core.py` places the kit's PCells one at a time and draws the wires of the core (ota, rz_bias, cf_array and
 reset_switch), 2903 um2 in all (extraction in the CI run above). Cf is a 6 x 8 array of 2 um units inside a ring of dummies, with COL on TopMetal1
-and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf (same extraction), so two grid
-positions are dummies, 46 units carry the feedback and one of them is drawn 1.4 um square to trim the last percent. The input pair is one four-finger device in ABBA order, the
+and TopMetal2 and the bottom plates on Metal5. The wiring between COL and VOUT adds about 16 fF to Cf, and the column line over
+each drawn row unit adds about 3.5 % to the row units (note "Row units larger than Cf's once drawn"), so one grid position is a dummy
+and 47 units carry the feedback. The input pair is one four-finger device in ABBA order, the
 mirror likewise, and MZ1, MZ2 and the replica's MZ diode sit in one row, each in a well of its own. X runs only on
 short risers. `signoff/core.toml` runs the kit's DRC deck, LVS and extraction on the core, the reset-phase margin on
 the core alone, and the project's own scripts for LU.b and the wide-line spacing rules (`doc/own-rules.md`).
 Every other configuration simulates the extracted netlist wherever it instantiates the core, except
 `signoff/crossings.toml`, which keeps the schematic.
+
+## Row array layout
+
+![the bottom of the row array: the lower dummy and rows 0 to 2](doc/row-array-layout.png)
+
+`layout/rows.py` draws the 16 rows, the injection unit and the column line as one cell, `row_array`, 10.2 um wide and
+83.6 um tall (852.7 um2). The picture shows its bottom: the lower dummy unit and rows 0 to 2. Each row is a strip of
+4.4 um with its nine transistors on the left and its 2 x 2 um unit on the right. The units stand in one column at the
+row pitch, from a dummy below row 0 to a dummy above the injection unit, so every active unit has a unit above and
+below it, and the injection unit's kit buffer (sg13g2_buf_1) sits in its own strip. Each top plate carries a
+TopMetal1 pad kept inside the MIM, and the column line is a 2 um TopMetal2 spine over the units, which leaves the
+port COL at the bottom edge. ACT and WL enter at the left edge on Metal2, BL and BLB run up on Metal3 to the top
+edge, and VDD and VSS are Metal3 straps at the left. Nothing but the units' plates lies under the column line, and
+the extraction puts 8 aF between each ACT line and COL.
+
+`signoff/rows.toml` runs the kit's DRC deck, LVS and extraction on the array, the project's own LU.b and wide-line
+scripts, and the array bench on the extracted array at tt, ss_cold and ff_hot. Every configuration that
+instantiates the rows simulates this extraction, except `signoff/crossings.toml`.
 
 ## Benches
 
@@ -152,9 +183,8 @@ under the names that the rows of `signoff/column.toml` use.
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck for the logic's supply current | 5.7 to 6.4 min (two threads) |
+| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck: column_ctrl's synthesised netlist as transistors (1292) with the write driver, the array, the core and the mux, each value written into rows 0 and 15 and read back (row `logic_weights`), and two evaluation cycles with CLK idle for the logic's supply current | 5.7 to 6.4 min (two threads) |
 | testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 5.5 to 6.4 min |
-| logic_spice | column_ctrl's synthesised netlist as transistors (1292) with the write driver, rows 0 and 15, the core and the mux, from a supply ramp: each value written into each row and read back, and two evaluation cycles with CLK idle for the logic's supply current | 85 to 96 s |
 | tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
 | mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 to 22 s a seed |
 | model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 63 to 70 s |
@@ -163,7 +193,8 @@ under the names that the rows of `signoff/column.toml` use.
 | noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
 | logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 1 s |
 | flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 76 s |
-| own (core.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core | a few s, once |
+| array (rows.toml) | the extracted array alone, COL held at VCM through a charge meter: each row written to zero and its ACT pulsed, then to one and pulsed, then the injection unit; the charge of each edge, in LSB of the mean unit | ARRAYTIME |
+| own (core.toml, rows.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core and array | a few s, once |
 | row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
 
 The times are wall times of single-threaded ngspice runs in the CI run above, with all three configurations
@@ -180,9 +211,10 @@ hands one input and one output vector to the netlist, and dac_bridge drives each
 a kit buffer, so the analog side sees a real gate's drive and edges. The buffers draw from a supply of their own,
 VDD_COSIM, which ramps with VDD. `make rtl-test` checks the wrapper against the RTL over 40,000 random steps,
 output by output in the SPICE port order. Icarus runs the cells without timing, so the wordline and the write
-registers change at the same instant in these benches. The real gates' order and drive are shown by logic_spice,
-which keeps the synthesised SPICE netlist as transistors and writes and reads both values in two rows at every
-corner (row `logic_weights`).
+registers change at the same instant in these benches. The real gates' order and drive are shown by the logic_spice
+deck inside the column command, which keeps the synthesised SPICE netlist as transistors and writes and reads both
+values in rows 0 and 15 of the extracted array at every corner (row `logic_weights`). It runs at a relative
+tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole array").
 
 Icarus draws nothing from VDD, so the column's power counts the logic from its transistors. The column command runs
 the logic_spice deck beside the column deck, at the same corner, and adds the logic's average supply current over
@@ -207,5 +239,6 @@ row of its own, so a leak of the simulator or of the circuit shows as a figure. 
 Newton's voltage tolerance to 10 uV (`benches/long_transient.inc`) and limit the time step to 200 ns.
 
 The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute junction areas and perimeters from w and ng when as and
-ad are left at zero, and the extraction gives them for the core, so every transistor is simulated with its
-junctions. Long nets outside the core carry estimated wire loads (cparasitic) in the rows and the top level.
+ad are left at zero, and the extraction gives them for the core and the array, so every transistor is simulated
+with its junctions. The write driver, the test mux and the logic are still schematics, and the top level carries
+two estimated wire loads (cparasitic): 200 um of VOUT to the ADC and 500 um of the shared IBIAS line.

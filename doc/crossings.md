@@ -32,7 +32,9 @@ written for the crossings, and both run their figures through benches/crossings_
   bitlines and the column line. WL, PRE_N, WEN and DIN come from kit buffers with column_ctrl's timing (one write a
   microsecond, WL high for 0.5 us, the registers moving 0.15 ns after WL falls). After each of the last two
   writes ACT pulses twice for 1 us. The column line is held by VCM through 10 kOhm and a capacitor the size of
-  Cf. Each cell is read 0.2 us after every WL fall and every ACT edge. It runs at the eight sf and fs corners.
+  Cf. Each cell is read 0.2 us after every WL fall and every ACT edge. The schematic rows carry no wiring, so the
+  deck adds the estimated loads of the bitlines, the column line and the row's WL and ACT. It runs at the eight sf
+  and fs corners.
 - **mux** puts the schematic core in test mode with 16 units on its column line, lifted by one kit buffer, so
   VOUT reaches count 16. TPIN carries the 2 pF pin load. The mux stays on VOUT through the evaluation and steps
   at the ADC's hold instant (t0 + 7.4 us), then to VCM, VRZ and NB and back to VOUT in reset, 3 us each. Each

@@ -187,8 +187,8 @@ by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corn
 | router DRC violations and unrouted nets | 0 |
 | cells (Yosys, for the benches) | 141, 1292 transistors |
 
-The synthesised netlist as transistors writes both values into two rows and reads them back at every corner with
-no error (logic_spice bench, CI run above). A self-checking testbench runs column_ctrl inside the model through
+The synthesised netlist as transistors writes both values into rows 0 and 15 of the extracted array and reads them
+back at every corner with no error (the logic_spice deck of the column bench, CI run above). A self-checking testbench runs column_ctrl inside the model through
 normal writes and evaluations and the whole test sequence, checking the mux select, TPIN, the thermometer code,
 both clears, TDONE and the write port's return at every step (no failure in the CI run). A reset test in Icarus
 finds no unknown output after reset.
@@ -197,5 +197,11 @@ finds no unknown output after reset.
 
 ![core layout](core-layout.png)
 
-The core (OTA, replica bias, Cf array and reset switches) is drawn by layout/core.py. The rows, write driver,
-injection unit, test mux and control logic are not drawn yet.
+The core (OTA, replica bias, Cf array and reset switches) is drawn by layout/core.py, 2903 um2.
+
+![the bottom of the row array: the lower dummy and rows 0 to 2](row-array-layout.png)
+
+The 16 rows, the injection unit and the column line are drawn as one cell by layout/rows.py, 10.2 x 83.6 um
+(852.7 um2), at a row pitch of 4.4 um with a dummy unit below row 0 and above the injection unit. The column line
+runs on TopMetal2 over the units and leaves at the array's bottom edge; ACT and WL enter at the left edge, BL and
+BLB leave at the top edge. The write driver, the test mux and the control logic are not drawn yet.

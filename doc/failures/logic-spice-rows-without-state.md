@@ -14,8 +14,15 @@ The clean-clone CI run of commit 898edfe then stopped logic_spice 77 ns into the
 with all 16 cells given their states. Copies of that deck stopped at the same instant with no initial condition
 at all, with two, and with the schematic array in place of the extraction; with the ramp stretched to 0.5 us,
 with gmin at 1e-12, with trapezoidal integration and with more Newton iterations they stopped too, only later or
-earlier. They ran through with a relative tolerance of 1e-5 (248 s), with a charge tolerance of 1e-16 C (321 s)
-and with first-order Gear (361 s), and with the states nudged by 0.1 V in place of 0.3 V, which we take for luck.
+earlier. They ran through with a relative tolerance of 1e-5 (248 s), with a charge tolerance of 1e-16 C (321 s),
+with first-order Gear (361 s), with the time step held to 10 ns for the whole run (still running after 4 minutes,
+when it was stopped), and with the states nudged by 0.1 V in place of 0.3 V, which we take for luck.
 
 Fix: logic_spice runs at a relative tolerance of 1e-5, the cheapest of the three. The other long benches keep the
-configuration's 1e-4.
+configuration's 1e-4. It ran through at all five corners in the clean-clone CI run of commit ebf1df6.
+
+The tolerance costs time: a copy of the deck at tt ran in 169 s at 1e-4 and in 329 s at 1e-5, and the whole CI
+took 1557 s. A supply ramp drawn in 5 ns segments, each a breakpoint, let copies at the configuration's 1e-4 run
+through at ss_cold, ff_hot and sf_hot (135 to 160 s), but the one at tt stopped at 41.55
+us, where five write inputs move at once, with "timestep too small" at the same CLK buffer node. That ramp was not
+taken.
