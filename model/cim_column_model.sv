@@ -3,17 +3,17 @@
 
 // The defaults are the model bench's figures at the typical corner.
 module cim_column_model #(
-  parameter real    GAIN        = 0.9888,   // closed-loop gain against VDD/48 per count
-  parameter real    OFFSET      = 1.34e-3,  // V, output at count 0 less VCM
-  parameter real    TAU         = 49e-9,    // s, evaluation settling after the slew
+  parameter real    GAIN        = 1.0035,   // closed-loop gain against VDD/48 per count
+  parameter real    OFFSET      = 1.32e-3,  // V, output at count 0 less VCM
+  parameter real    TAU         = 48.6e-9,  // s, evaluation settling after the slew
   parameter real    SLEW        = 0.86e6,   // V/s
-  parameter real    RESET_TAU   = 191e-9,   // s, return to VCM + OFFSET after EVAL falls
+  parameter real    RESET_TAU   = 194e-9,   // s, return to VCM + OFFSET after EVAL falls
   parameter real    VRZ         = 0.457,    // V, in test mode
   parameter real    NB          = 0.281,    // V
   parameter real    VRZ_SHIFT   = 0.457,    // V, VRZ follower
   parameter real    NB_SHIFT    = 0.480,    // V, NB follower
   parameter real    TPIN_IDLE   = 0.0,      // V, TPIN while the mux is off
-  parameter real    NOISE_RMS   = 387e-6,   // V, frozen at each evaluation
+  parameter real    NOISE_RMS   = 386e-6,   // V, frozen at each evaluation
   parameter bit     NOISE_ON    = 1'b1,
   parameter integer SEED        = 1,
   parameter [15:0]  POWER_UP    = 16'h0000, // weights before the first write

@@ -7,12 +7,12 @@ an analog level of 25 mV per count at 1.2 V, so the classifier's multiply-accumu
 Each row is a 6T cell that switches one cap_cmim unit onto a shared column line. When the weight is one, a
 transmission gate passes the row's activation to the unit's bottom plate, and when it is zero an NMOS grounds the
 plate. A two-stage Miller charge amplifier reads the line through a feedback capacitor of 47 units and its wiring,
-fitted to the drawn row units, so the output falls from VCM by VDD/48 per count. Its nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of
-the second stage, so Rz stays a fixed multiple of 1/gm2 and the left-half-plane zero stays on the second pole across
-corners. A test mode lets the production tester write weights and read the column at TPIN.
+fitted to the drawn row units, so the output falls from VCM by VDD/48 per count. Its nulling resistor is an
+sg13_lv_pmos in triode whose gate comes from a replica of the second stage, so Rz stays a fixed multiple of 1/gm2 and
+the left-half-plane zero stays on the second pole across corners. A test mode lets the production tester write weights and read the column at TPIN.
 
 ```
-                 ACT[15:0]                         cf_array (48 Cu)
+                 ACT[15:0]                         cf_array (47 Cu)
                      |                        +-------||-------+
    WL[15:0]    +-----v-----+                  |                |
  ------------->| row_array |                  +--reset_switch--+
@@ -28,7 +28,7 @@ corners. A test mode lets the production tester write weights and read the colum
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-26 (commit ebf1df6, 1557 s for all of CI on 8 cores). Every locked row and every row of the project's own is
+2026-12-26 (commit 036abc8, 1514 s for all of CI on 8 cores). Every locked row and every row of the project's own is
 measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the
 worst value over the corners where the row binds. signoff's status reads "on the schematic" because the write
 driver and the test mux are still schematics. The last column names the blocks that the row's bench simulates from
@@ -94,10 +94,10 @@ faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um 
 array's layout, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` (1.24 on
 the extracted array) and `logic_bench`. The datasheet is `doc/datasheet.md`.
 
-CI took 1557 s, over the 20 minutes that we aim at: the logic_spice run of the column command now holds the whole
+CI took 1514 s, over the 20 minutes that we aim at. The logic_spice run of the column command now holds the whole
 extracted array and runs at a relative tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole
-array"), and signoff starts the testmode bench only after the column and mismatch benches, so the two long benches
-run one after the other.
+array"), so the column bench took 10 to 11 minutes a corner, and signoff started the testmode bench only when the
+column and mismatch benches had finished, so the two long benches ran one after the other.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -183,23 +183,25 @@ under the names that the rows of `signoff/column.toml` use.
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck: column_ctrl's synthesised netlist as transistors (1292) with the write driver, the array, the core and the mux, each value written into rows 0 and 15 and read back (row `logic_weights`), and two evaluation cycles with CLK idle for the logic's supply current | 5.7 to 6.4 min (two threads) |
-| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 5.5 to 6.4 min |
-| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 5 s |
-| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 6 to 22 s a seed |
-| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 63 to 70 s |
-| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 s |
-| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 2 to 5 s |
-| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 1 s |
-| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 1 s |
-| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 76 s |
-| array (rows.toml) | the extracted array alone, COL held at VCM through a charge meter: each row written to zero and its ACT pulsed, then to one and pulsed, then the injection unit; the charge of each edge, in LSB of the mean unit | ARRAYTIME |
+| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck: column_ctrl's synthesised netlist as transistors (1292) with the write driver, the array, the core and the mux, each value written into rows 0 and 15 and read back (row `logic_weights`), and two evaluation cycles with CLK idle for the logic's supply current | 9.9 to 11.3 min (two processes) |
+| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 7.9 to 8.9 min |
+| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 7 to 9 s |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 8 to 31 s a seed |
+| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 87 to 114 s |
+| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 to 6 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 7 to 12 s |
+| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 2 s |
+| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 2 s |
+| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 87 s |
+| array (rows.toml) | the extracted array alone, COL held at VCM through a charge meter: each row written to zero and its ACT pulsed, then to one and pulsed, then the injection unit; the charge of each edge, in LSB of the mean unit | 130 to 134 s |
 | own (core.toml, rows.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core and array | a few s, once |
-| row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 6 s, 4 s |
+| row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 36 to 38 s, 10 to 13 s |
 
-The times are wall times of single-threaded ngspice runs in the CI run above, with all three configurations
-running at once on the 8-core machine, so they stand for CPU time. The column command runs two ngspice processes
-side by side. CI took 1017 s in all; the column and testmode benches and the 150 mismatch seeds take most of it.
+The times are wall times of single-threaded ngspice runs in the CI run above, with all four configurations running
+at once on the 8-core machine. The column command runs two ngspice processes side by side, so while the column bench
+runs there are more processes than cores, and the times then stand above the CPU time of a run alone (the column
+command took about 6 minutes at tt in a run of ours with fewer processes beside it). CI took 1514 s in all; the column and testmode benches and the 150
+mismatch seeds take most of it.
 
 ### Mixed-signal benches
 

@@ -61,32 +61,33 @@ count. The mux also prints the follower shifts (TPIN against VRZ and NB) and the
 
 ## Results
 
-Run: `signoff run signoff/crossings.toml` within `.ci/run` on a clean clone, 2026-12-26 (commit 154e628), verdict
-`SIGNOFF PASS`, schematic core and rows, the row and mux benches with gmin at 1e-15. The spec check took 46 s beside
-the column's configuration. Every row is met at every crossing where it binds.
+Run: `signoff run signoff/crossings.toml` within `.ci/run` on a clean clone, 2026-12-26 (commit 036abc8), verdict
+`SIGNOFF PASS`, schematic core and rows, the row and mux benches with gmin at 1e-15, the row bench with the rows'
+estimated wiring in the deck. The spec check took 70 s beside the other configurations. Every row is met at every
+crossing where it binds.
 
 Core crossings:
 
 | corner | DC gain (dB) | PM, ADC load (deg) | PM, pin load (deg) | PM, reset (deg) | noise (uV) | mux error (LSB) | mux settling (us) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 64.54 | 85.23 | 84.55 | 74.68 | 407.8 | 7.5e-07 | 0.24 |
-| ff_hot_low | 66.54 | 80.58 | 78.74 | 70.09 | 436.2 | 8.4e-07 | 0.41 |
-| ss_cold_high | 70.18 | 84.23 | 83.11 | 71.77 | 368.7 | 1.3e-06 | 0.70 |
-| ss_cold_bcs | 67.45 | 84.77 | 81.57 | 66.90 | 400.9 | 4.3e-07 | 0.45 |
-| ff_hot_wcs | 69.75 | 80.84 | 79.32 | 72.43 | 395.3 | 2.2e-06 | 0.58 |
+| ss_hot | 64.54 | 85.15 | 84.41 | 74.68 | 406.0 | 7.0e-07 | 0.23 |
+| ff_hot_low | 66.54 | 80.45 | 78.59 | 70.09 | 433.9 | 8.5e-07 | 0.41 |
+| ss_cold_high | 70.18 | 84.14 | 82.95 | 71.78 | 367.2 | 3.3e-07 | 0.70 |
+| ss_cold_bcs | 67.45 | 84.67 | 81.33 | 66.91 | 399.2 | 3.9e-07 | 0.45 |
+| ff_hot_wcs | 69.75 | 80.72 | 79.20 | 72.43 | 393.2 | 2.1e-06 | 0.58 |
 
 Row crossings:
 
 | corner | write errors | hold errors | plate error (LSB) | hold disturb (mV) | mux error (LSB) | mux settling (us) |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 0 | 0 | 4.6e-08 | 15.5 | 5.0e-07 | 0.22 |
-| sf_cold_high | 0 | 0 | 3.9e-08 | 21.8 | 3.9e-07 | 0.37 |
-| sf_hot_low | 0 | 0 | 1.0e-06 | 17.0 | 6.5e-07 | 0.37 |
-| sf_hot_high | 0 | 0 | 7.7e-07 | 23.6 | 8.8e-07 | 0.51 |
-| fs_cold_low | 0 | 0 | 5.6e-08 | 19.0 | 3.1e-07 | 0.18 |
-| fs_cold_high | 0 | 0 | 4.7e-08 | 25.2 | 7.7e-07 | 0.39 |
-| fs_hot_low | 0 | 0 | 1.6e-06 | 20.6 | 6.9e-07 | 0.33 |
-| fs_hot_high | 0 | 0 | 1.2e-06 | 27.6 | 1.1e-06 | 0.49 |
+| sf_cold_low | 0 | 0 | 4.6e-08 | 15.4 | 5.3e-07 | 0.23 |
+| sf_cold_high | 0 | 0 | 3.9e-08 | 22.1 | 4.1e-07 | 0.37 |
+| sf_hot_low | 0 | 0 | 1.0e-06 | 15.4 | 6.4e-07 | 0.37 |
+| sf_hot_high | 0 | 0 | 7.7e-07 | 23.8 | 8.3e-07 | 0.51 |
+| fs_cold_low | 0 | 0 | 5.6e-08 | 18.8 | 3.1e-07 | 0.18 |
+| fs_cold_high | 0 | 0 | 4.7e-08 | 25.4 | 7.1e-07 | 0.39 |
+| fs_hot_low | 0 | 0 | 1.6e-06 | 21.1 | 6.8e-07 | 0.33 |
+| fs_hot_high | 0 | 0 | 1.2e-06 | 27.5 | 1.1e-06 | 0.49 |
 
 ## Observations
 

@@ -3,8 +3,8 @@
 Tansum is a charge-domain compute-in-memory column for IHP SG13G2. It stores 16 binary weights in 6T cells and
 returns the dot product of those weights with 16 activation bits as an analog level for the chip's shared ADC.
 Each row whose weight and activation are both one lifts the bottom plate of one cap_cmim unit from 0 V to VDD,
-and a two-stage Miller charge amplifier with a feedback capacitor of about 48 units turns that charge into a step
-of VDD/48 per count at VOUT. At 1.2 V the output falls from 0.75 V at count 0 to 0.35 V at count 16.
+and a two-stage Miller charge amplifier with a feedback capacitor of 47 units and its wiring turns that charge into
+a step of VDD/48 per count at VOUT. At 1.2 V the output falls from 0.75 V at count 0 to 0.35 V at count 16.
 
 The amplifier's nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of the second stage,
 so Rz follows 1/gm2 and the compensation zero stays on the second pole at every corner. A test mode lets a
@@ -61,39 +61,42 @@ while CLK is low.
 
 ## Characteristics
 
-All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit 154e628, verdict
-`SIGNOFF PASS`). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches) simulated from its
-extracted netlist, with the rows, write driver, injection unit and test mux as schematics with estimated wire loads,
-and the control logic as its gate netlist in Icarus (column and testmode benches) or as transistors (logic_spice).
-"Schematic" means every block from its schematic. Noise is an estimate from .noise, because ngspice has no periodic
-noise analysis.
+All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit 036abc8, verdict
+`SIGNOFF PASS` for every configuration). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches)
+and the drawn row array (16 rows, the injection unit and the column line) simulated from their extracted netlists,
+with the write driver and the test mux as schematics, and the control logic as its gate netlist in Icarus (column
+and testmode benches) or as transistors (the logic_spice deck). "Schematic" means every block from its schematic.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | parameter | condition | min | typ (tt) | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| step per count | 1.2 V, 27 C | | 24.97 | | 24.5 to 25.5 | mV | extracted |
-| step per count | five corners | 22.47 | | 27.47 | | mV | extracted |
-| VOUT at count 0 | five corners | 0.7510 | 0.7513 | 0.7518 | | V | extracted |
-| INL, counts 0 to 16 | five corners, gain and offset removed | | 0.0004 | 0.0008 | 0.25 | LSB | extracted |
-| settling, 2 us after t0 | five corners, worst count | 0.007 | 0.007 | 0.021 | 2 | mV | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0035 | -0.0012 | 0.0018 | 0.02 (own) | mV/us | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0014 | 0.0003 | 0.0039 | | mV/us | extracted |
-| phase margin, ADC load | five corners | 78.1 | 81.2 | 85.2 | 55 | deg | extracted |
-| phase margin, mux and pin load | five corners | 75.8 | 79.4 | 82.4 | 55 | deg | extracted |
-| phase margin, reset phase | five corners, feedback factor one, pin load | 67.2 | 68.7 | 70.2 | 55 | deg | extracted |
+| step per count | 1.2 V, 27 C | | 25.09 | | 24.5 to 25.5 | mV | extracted |
+| step per count | five corners | 22.57 | | 27.60 | | mV | extracted |
+| VOUT at count 0 | five corners | 0.7509 | 0.7513 | 0.7517 | | V | extracted |
+| INL, counts 0 to 16 | five corners, gain and offset removal | | 0.0008 | 0.0011 | 0.25 | LSB | extracted |
+| settling, 2 us after t0 | five corners, worst count | 0.006 | 0.006 | 0.021 | 2 | mV | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0031 | -0.0007 | 0.0018 | 0.02 (own) | mV/us | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0010 | 0.0009 | 0.0040 | | mV/us | extracted |
+| phase margin, ADC load | five corners | 78.0 | 81.1 | 85.1 | 55 | deg | extracted |
+| phase margin, mux and pin load | five corners | 75.7 | 79.2 | 82.2 | 55 | deg | extracted |
+| phase margin, reset phase | five corners, feedback factor one, pin load | 67.2 | 68.8 | 70.2 | 55 | deg | extracted |
 | OTA DC gain | five corners | 66.1 | 68.7 | 71.1 | 60 | dB | schematic |
-| output offset, mean and 3 sigma | five corners, 30 samples each | -2.19 | | 5.90 | 15 | mV | extracted |
-| INL under mismatch, counts 0, 8, 16 | five corners, every sample | | | 0.016 | 0.25 | LSB | extracted |
-| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -1.19 | | 0.87 | 2 | % | extracted |
+| output offset, mean and 3 sigma | five corners, 30 samples each | -4.66 | | 7.33 | 15 | mV | extracted |
+| INL under mismatch, counts 0, 8, 16 | five corners, every sample | | | 0.014 | 0.25 | LSB | extracted |
+| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -0.19 | | 0.89 | 2 | % | extracted |
+| closed-loop gain per count against VDD/48 | five corners, nominal devices | 1.002 | 1.003 | 1.005 | 0.98 to 1.02 (own) | | extracted |
+| row unit, charge per VDD step on COL | tt, ss_cold, ff_hot | 5.95 | 6.55 | 7.15 | | fF | extracted array |
+| ACT edge of a row holding zero, charge on COL | tt, ss_cold, ff_hot, worst row and edge | 0.0011 | 0.0012 | 0.0013 | 0.05 (own) | LSB | extracted array |
 | column power | 1.2 V, 27 C, 100 kHz | | 3.16 | | 5 | uW | extracted |
 | column power | five corners, 100 kHz | 2.77 | | 4.35 | | uW | extracted |
 | logic's share of the power | five corners, 100 kHz | 0.014 | 0.037 | 0.745 | | uW | logic as transistors |
-| output noise (estimate) | five corners | 365 | 387 | 430 | | uV rms | extracted |
-| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0003 | 0.0016 | 0.0017 | 2.5 | mV | extracted |
-| test mode against normal mode | five corners, worst count | | 0.022 | 0.026 | 0.5 | LSB | extracted |
-| injection step at TPIN | five corners | 0.993 | 0.998 | 1.003 | 0.75 to 1.25 | LSB | extracted |
+| output noise (estimate) | five corners | 364 | 386 | 428 | | uV rms | extracted |
+| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0041 | -0.0018 | -0.0003 | 2.5 | mV | extracted |
+| test mode against normal mode | five corners, worst count | | 0.041 | 0.046 | 0.5 | LSB | extracted |
+| injection step at TPIN | five corners | 0.999 | 1.001 | 1.002 | 0.75 to 1.25 | LSB | extracted |
 | recovery after the mux steps | five corners | | 0.011 | 0.015 | 0.5 | LSB | extracted |
 | TPIN settling, count 16, test mode | five corners | 0.04 | 0.11 | 0.35 | 2 | mV | extracted |
-| model against transistors at the hold | five corners, counts 0 to 16 | | 0.031 | 0.051 | 3 | mV | model and extracted |
+| model against transistors at the hold | five corners, counts 0 to 16 | | 0.034 | 0.051 | 3 | mV | model and extracted |
 
 The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The column is simulated from a supply
 ramp with its cells in seeded power-up states, and the weights are written through the write port. VOUT holds
@@ -101,6 +104,11 @@ still from the settling instant to the hold: at count 0, where nothing should mo
 mV/us at every corner, about 1 pA into the column line. Column power counts VDD's average current over whole
 evaluation cycles, the charge taken from the ACT lines and the logic's own supply current, which rises from
 0.037 uW at tt to 0.75 uW at ff_hot (1.32 V, 70 C).
+
+The gain is set by the drawn units. The column line over each row unit adds about 0.22 fF between COL and the
+unit's plate, so a drawn row unit moves 6.55 fF times VDD at tt against 6.32 fF for the kit's bare unit, and Cf is
+47 units with its wiring, fitted to it. The 16 row units lie within 0.17 % of each other in the extraction, and an
+ACT edge of a row holding zero moves at most 0.0013 LSB, so the weight alone decides what a row adds.
 
 ![held VOUT against count at the five corners](transfer.png)
 
@@ -157,17 +165,17 @@ TPIN_IDLE (0 V) while TEST is low. The noise is one Gaussian draw per evaluation
 be switched off with NOISE_ON.
 
 The model bench (`make model`, or `signoff sim signoff/column.toml model --corner C`) takes the parameters
-from block runs of the extracted core and the rows at the same corner. In the CI run above they were:
+from block runs of the extracted core and row array at the same corner. In the CI run above they were:
 
 | parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold | unit |
 |---|---|---|---|---|---|---|
-| GAIN | 0.9988 | 1.0032 | 0.9936 | 0.9986 | 0.9990 | |
-| OFFSET | 1.35 | 1.00 | 1.76 | 1.21 | 1.46 | mV |
-| TAU | 49.6 | 58.6 | 45.1 | 59.9 | 42.4 | ns |
-| SLEW | 0.857 | 0.906 | 0.960 | 0.859 | 0.860 | V/us |
-| RESET_TAU | 193 | 195 | 190 | 176 | 210 | ns |
-| NOISE_RMS | 387 | 365 | 430 | 411 | 370 | uV |
-| worst error at the hold | 0.031 | 0.027 | 0.037 | 0.051 | 0.021 | mV |
+| GAIN | 1.0035 | 1.0047 | 1.0021 | 1.0032 | 1.0037 | |
+| OFFSET | 1.32 | 0.97 | 1.72 | 1.18 | 1.42 | mV |
+| TAU | 48.6 | 57.2 | 44.4 | 58.7 | 41.6 | ns |
+| SLEW | 0.857 | 0.906 | 0.961 | 0.859 | 0.860 | V/us |
+| RESET_TAU | 194 | 196 | 191 | 177 | 211 | ns |
+| NOISE_RMS | 386 | 364 | 428 | 410 | 368 | uV |
+| worst error at the hold | 0.034 | 0.025 | 0.045 | 0.051 | 0.021 | mV |
 
 The module's defaults are the typical figures.
 

@@ -54,6 +54,8 @@ A missing or unreadable layout, an unknown top cell, a failed KLayout run or a r
 exit with status 1 and print no figure. signoff's command benches must name a cell and read `$SIGNOFF_NETLIST`.
 With `--netlist` the runner requires a subcircuit of the layout's top cell in that netlist. In a bench named
 `own`, the figures are `own.latchup_markers` and `own.wide_space_markers`, each held by a row with `max = 0`.
+`signoff/core.toml` runs it on the core and `signoff/rows.toml` on the row array (`--top row_array`); both read no
+marker in the CI run named in the README.
 
 A script can also be run alone, with the arguments that signoff passes to own decks:
 
