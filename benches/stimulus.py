@@ -56,8 +56,8 @@ class Evaluation:
 class Timeline:
     """Logic levels of the bench's sources, as changes in time."""
 
-    def __init__(self, names):
-        self.changes = {name: [(0.0, 0)] for name in names}
+    def __init__(self, names, high=()):
+        self.changes = {name: [(0.0, int(name in high))] for name in names}
         self.end = 0.0
 
     def set(self, name, time, level):
@@ -239,8 +239,9 @@ SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode
 LOGIC = {"column": True, "mismatch": False, "testmode": True, "logic_spice": True}
 BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "logic_spice": LOGIC_SPICE_ROWS}
 # A cell's sides as each deck names them. signoff spells a drawn block's inner nets for the blocks that a deck
-# instantiates itself; inside cim_column the deck names the extracted array's own flat nets.
-CELL_SIDE = {"column": "xdut.xarray.xrow{row}_{side}", "mismatch": "xarray.xrow{row}.{side}",
+# instantiates itself, and benches/spice_run.py does so for the commands' decks. The testmode deck reaches the array
+# through cim_column, where neither does, so it names the extracted array's own flat nets.
+CELL_SIDE = {"column": "xdut.xarray.xrow{row}.{side}", "mismatch": "xarray.xrow{row}.{side}",
              "testmode": "xdut.xarray.xrow{row}_{side}", "logic_spice": "xarray.xrow{row}.{side}"}
 
 

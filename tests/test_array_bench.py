@@ -41,7 +41,8 @@ def figures_of(columns, edges):
 # SCHEDULE
 
 def test_rows_are_written_before_they_are_pulsed():
-    levels, edges, stop = array_bench.schedule()
+    line, edges, stop = array_bench.schedule()
+    levels = line.changes
     zeros = [edge for edge in edges if not edge.weight]
     ones = [edge for edge in edges if edge.weight and edge.line != "INJ"]
     assert len(zeros) == len(ones) == 32
@@ -52,10 +53,17 @@ def test_rows_are_written_before_they_are_pulsed():
 
 
 def test_one_wordline_at_a_time():
-    levels, _, _ = array_bench.schedule()
+    levels = array_bench.schedule()[0].changes
     highs = sorted((time, row) for row in range(16) for time, level in levels[f"WL{row}"] if level)
     for (rise, _), (next_rise, _) in zip(highs, highs[1:]):
         assert next_rise - rise >= array_bench.WORDLINE_HIGH
+
+
+def test_supply_ramp_rises_in_even_pieces_to_vdd():
+    ramp = array_bench.supply_ramp()
+    assert ramp.startswith("vdd VDD 0 pwl(0 0 0.005u {vdd*1/40} ")
+    assert ramp.endswith(" 0.2u {vdd*40/40})")
+    assert ramp.count("{vdd*") == 40
 
 
 def test_committed_stimulus_matches_its_generator():

@@ -12,7 +12,9 @@ ss_cold and ff_hot with the resistor in place.
 
 The array bench first limited its time step to 2 ns for the whole run, to resolve each edge, and took about 260 s a
 corner in the clean-clone CI run of commit ebf1df6. The charge meter does not need the edges resolved, but with a
-20 ns limit the run stopped 90 ns into the ramp at tt with "timestep too small" at wl0. The bench now draws VDD's
-ramp in 40 segments of 5 ns, each a breakpoint, and limits the step to 20 ns after it: about 40 s a corner at tt,
-ss_cold and ff_hot, with the coupling, the unit and the injection figures equal to the 2 ns run's to four digits,
-and the planted ACT fault still read 0.12 to 0.15 LSB.
+20 ns limit the run stopped 90 ns into the ramp at tt with "timestep too small" at wl0 (`signoff sim
+signoff/rows.toml array --corner tt`, extracted array). The bench now draws VDD's
+ramp in 40 segments of 5 ns, each a breakpoint, and limits the step to 20 ns after it. Runs of the same command at
+tt, ss_cold and ff_hot took about 40 s a corner, with the coupling, the unit and the injection figures equal to the
+2 ns run's to four digits, and in a copy with the planted ACT fault they read 0.12 to 0.15 LSB. In the clean-clone
+CI run named in the README the bench took 130 to 134 s a corner beside the other configurations.

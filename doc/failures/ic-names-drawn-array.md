@@ -15,6 +15,6 @@ The model bench then read a gain of 1.035 at tt, which is the note "Row units la
 
 The testmode deck, a deck bench, then stopped at once on the same warning (`signoff sim signoff/column.toml
 testmode --corner tt`): signoff spells the inner nets of the blocks that a deck instantiates itself, and the
-testmode deck reaches the array through cim_column. Its stimulus, like the column bench's, now names the
-extracted array's flat nets (`xdut.xarray.xrow0_q`), while the decks that instantiate the array themselves keep
-the schematic's names.
+testmode deck reaches the array through cim_column. Its stimulus alone now names the extracted array's flat
+nets (`xdut.xarray.xrow0_q`); every other deck keeps the schematic's names, which signoff or `benches/spice_run.py`
+spells for the netlist it runs.
