@@ -63,10 +63,13 @@ layout: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds
 $(BUILD)/gds/core.gds: layout/core.py layout/draw.py
 $(BUILD)/gds/row_array.gds: layout/rows.py layout/draw.py
 
+# Each drawing gets a temporary folder of its own: the kit's PCell library writes its preprocessed modules under
+# a fixed name in TMPDIR and removes them, so two KLayout runs started together, as in the planted faults' builds,
+# take each other's files away.
 $(BUILD)/gds/%.gds:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	mkdir -p $(BUILD)/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
+	TMPDIR=$(BUILD)/tmp/$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 # The committed pictures of the layouts; remade by hand after a layout change.
 .PHONY: layout-plot

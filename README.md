@@ -163,14 +163,14 @@ Every other configuration simulates the extracted netlist wherever it instantiat
 ![the bottom of the row array: the lower dummy and rows 0 to 2](doc/row-array-layout.png)
 
 `layout/rows.py` draws the 16 rows, the injection unit and the column line as one cell, `row_array`, 10.2 um wide and
-83.6 um tall (852.7 um2). The picture shows its bottom: the lower dummy unit and rows 0 to 2. Each row is a strip of
+83.6 um tall (852.7 um2, extraction in the CI run above). The picture shows its bottom: the lower dummy unit and rows 0 to 2. Each row is a strip of
 4.4 um with its nine transistors on the left and its 2 x 2 um unit on the right. The units stand in one column at the
 row pitch, from a dummy below row 0 to a dummy above the injection unit, so every active unit has a unit above and
 below it, and the injection unit's kit buffer (sg13g2_buf_1) sits in its own strip. Each top plate carries a
 TopMetal1 pad kept inside the MIM, and the column line is a 2 um TopMetal2 spine over the units, which leaves the
 port COL at the bottom edge. ACT and WL enter at the left edge on Metal2, BL and BLB run up on Metal3 to the top
 edge, and VDD and VSS are Metal3 straps at the left. Nothing but the units' plates lies under the column line, and
-the extraction puts 8 aF between each ACT line and COL.
+the extraction puts 8 aF between each ACT line and COL (`signoff extract signoff/rows.toml row_array`).
 
 `signoff/rows.toml` runs the kit's DRC deck, LVS and extraction on the array, the project's own LU.b and wide-line
 scripts, and the array bench on the extracted array at tt, ss_cold and ff_hot. Every configuration that
