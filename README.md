@@ -94,9 +94,12 @@ faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um 
 array's layout, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` (1.24 on
 the extracted array) and `logic_bench`. The datasheet is `doc/datasheet.md`.
 
-A second clean-clone CI run, of commit 940cb7a (documents and the model's default parameters), passed again in
-1402 s with the same table. CI took 1514 s and 1402 s, over the 20 minutes that we aim at. The logic_spice run of the column command now holds the whole
-extracted array and runs at a relative tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole
+Later clean-clone CI runs passed again with the same table: commit 940cb7a (documents and the model's default
+parameters) in 1402 s, and commit e011f60 (the array bench's stimulus through the shared timeline, and a temporary
+folder of its own for each KLayout drawing, note "Two layout builds at once lose the kit's PCells") in 1403 s. A run
+of commit c31bc4e between them failed one planted fault's build on that race. CI took 1403 to 1514 s, over the 20
+minutes that we aim at. The logic_spice run of the column command now holds the whole extracted array and runs at
+a relative tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole
 array"), so the column bench took 10 to 11 minutes a corner, and signoff started the testmode bench only when the
 column and mismatch benches had finished, so the two long benches ran one after the other.
 

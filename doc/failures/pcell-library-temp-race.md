@@ -11,3 +11,4 @@ commit 036abc8 had passed, so the race depends on timing alone.
 Fix: the Makefile gives every KLayout drawing a temporary folder of its own under `build/tmp/`, so the library's
 files of one run never meet another's. Three rounds of two copies of the project running `make -B layout` at the
 same time then all built.
+The clean-clone CI run of commit e011f60 then passed with every planted fault caught.
