@@ -3,7 +3,7 @@ BUILD := build
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
-STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc \
+STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc benches/testmode_normal_stimulus.inc \
 	benches/logic_spice_stimulus.inc benches/array_stimulus.inc
 
 .PHONY: all logic generated column test unit signoff clean

@@ -76,8 +76,12 @@ MUX_STEPS = {"mux_vcm": ("v(vcm)", "v(vcm)"),
              "mux_nb": ("v(xdut.xmux.fnb)", "v(xdut.nb)")}
 
 
-def testmode(columns, vdd, evaluations):
+def testmode(normal_run, test_run, vdd):
+    """The test run at TPIN against the normal-mode counts. Each run is its record and its evaluations; the
+    normal-mode run is a deck of its own beside the test run."""
     lsb = nominal_lsb(vdd)
+    normal_columns, normal_evaluations = normal_run
+    columns, evaluations = test_run
 
     def pin(evaluation):
         return value_at(columns, "v(tpin)", evaluation.hold)
@@ -88,7 +92,8 @@ def testmode(columns, vdd, evaluations):
             raise MeasureError(f"one {kind} evaluation is expected, not {len(found)}")
         return found[0]
 
-    normal = {evaluation.expected: held(columns, evaluation) for evaluation in of_kind(evaluations, "count")}
+    normal = {evaluation.expected: held(normal_columns, evaluation)
+              for evaluation in of_kind(normal_evaluations, "count")}
     tester = {evaluation.expected: pin(evaluation) for evaluation in of_kind(evaluations, "test")}
     if sorted(normal) != list(range(17)) or sorted(tester) != list(range(17)):
         raise MeasureError("counts 0 to 16 in each mode are expected")
@@ -135,9 +140,9 @@ def array(columns, vdd, edges):
     return array_bench.figures(columns, vdd, edges)
 
 
-# The post scripts of the deck benches, each with the events it reads; the column command calls column() and
-# logic_spice() itself.
-BENCHES = {"mismatch": mismatch, "testmode": testmode, "array": array}
+# The post scripts of the deck benches, each with the events it reads; the column and testmode commands call
+# column(), logic_spice() and testmode() themselves.
+BENCHES = {"mismatch": mismatch, "array": array}
 EVENTS = {"array": lambda: array_bench.schedule()[1]}
 
 

@@ -5,15 +5,15 @@ Tansum column_ctrl as transistors: writes into two rows, evaluations, reset swit
 .include long_transient.inc
 .include logic_spice_stimulus.inc
 
-* Relative tolerance at 1e-5. With the whole array, the run stopped 77 ns into the ramp at ss_cold with "timestep
-* too small" at the CLK buffer at the configuration's 1e-4, however the cells powered up.
-.option reltol=1e-5
-
 * SUPPLIES
 * The logic draws from VLOGIC alone, so its current is measured apart from the column's.
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vlogic VLOGIC 0 pwl(0 0 {ramp} {vdd})
-vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
+* The bench's input drivers stand on a supply that is up from t = 0, so they hold column_ctrl's inputs low while its
+* own supply ramps. Ramped with the rest, the CLK driver, whose output carries every flip-flop's clock pin, sat in
+* subthreshold with its inner node at a few hundred nanovolts, and the run stopped there 77 ns into the ramp at
+* ss_cold with "timestep too small".
+vbench VBENCH 0 {vdd}
 vact VACT 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}
 xbias IBIAS VDD VREF 0 bias_source

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -88,9 +89,19 @@ def main():
         return 1
 
     try:
+        # The four transistor runs depend on none of each other, so they run side by side: the block run, the mux
+        # levels, the noise estimate and the transistor column that the model must match.
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            block_run = pool.submit(transistor_run, "block", [0, 1, 16], False, 5e-9, folder, environment)
+            mux_run = pool.submit(ngspice, BENCHES / "mux.sp", folder / "mux", environment)
+            noise_run = pool.submit(ngspice, BENCHES / "noise.sp", folder / "noise", environment)
+            column_run = pool.submit(transistor_run, "column", list(range(17)), True, 50e-9, folder, environment)
+            (columns, evaluations), (column_columns, column_evaluations) = block_run.result(), column_run.result()
+            mux_run.result()
+            noise = printed(noise_run.result(), NOISE_PARTS)
+
         # GAIN, OFFSET AND SETTLING
         # Count 1 is a step small enough to settle linearly, count 16 slews.
-        columns, evaluations = transistor_run("block", [0, 1, 16], False, 5e-9, folder, environment)
         zero_run, small, large = evaluations
         zero = value_at(columns, "v(hold)", zero_run.read)
         full = value_at(columns, "v(hold)", large.read)
@@ -102,15 +113,10 @@ def main():
         return_tau = reset_tau(columns, large, fall, zero)
 
         # MUX LEVELS
-        mux_folder = folder / "mux"
-        ngspice(BENCHES / "mux.sp", mux_folder, environment)
-        mux_columns = read_wrdata(mux_folder / "mux.dat")
+        mux_columns = read_wrdata(folder / "mux" / "mux.dat")
         shifts = printed("\n".join(mux(mux_columns, vdd)), ["vrz_shift_mv", "nb_shift_mv"])
         end = mux_columns["time"][-1]
         vrz, nb = value_at(mux_columns, "v(vrz)", end), value_at(mux_columns, "v(nb)", end)
-
-        # NOISE
-        noise = printed(ngspice(BENCHES / "noise.sp", folder / "noise", environment), NOISE_PARTS)
 
         # MODEL
         parameters = {
@@ -126,9 +132,8 @@ def main():
                                     for name, value in parameters.items()}, folder))
 
         # TRANSISTOR COLUMN
-        columns, evaluations = transistor_run("column", list(range(17)), True, 50e-9, folder, environment)
-        transistors = {(evaluation.kind, evaluation.expected): value_at(columns, "v(hold)", evaluation.read)
-                       for evaluation in evaluations}
+        transistors = {(evaluation.kind, evaluation.expected): value_at(column_columns, "v(hold)", evaluation.read)
+                       for evaluation in column_evaluations}
         largest, where, errors = agreement(model, transistors)
     except (BenchError, MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

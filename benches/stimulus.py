@@ -185,9 +185,9 @@ def mismatch_sequence():
     return sequence
 
 
-def testmode_sequence():
-    """Normal-mode counts 0 to 16 with every weight written to one, then the sequencer's test run, the tester
-    playing only TEST, EVAL, CLK and ACT."""
+def testmode_normal_sequence():
+    """Normal-mode counts 0 to 16 with every weight written to one, the references of the test run. It runs beside
+    the test run, as a deck of its own from the supply ramp."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
     sequence.write([(row, 1) for row in range(ROWS)])
@@ -195,6 +195,15 @@ def testmode_sequence():
     order = list(range(ROWS))
     for count in range(ROWS + 1):
         sequence.evaluate(order[:count], count, "count")
+    return sequence
+
+
+def testmode_sequence():
+    """The sequencer's test run from the supply ramp, the tester playing only TEST, EVAL, CLK and ACT. The cells
+    hold their power-up states until the sequencer clears them."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    order = list(range(ROWS))
 
     # clear, then the thermometer code, one row written in each reset phase after ACT has fallen
     sequence.set_test(1)
@@ -235,14 +244,15 @@ def logic_spice_sequence():
 
 LOGIC_SPICE_ROWS = (0, 15)
 SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode": testmode_sequence,
-             "logic_spice": logic_spice_sequence}
-LOGIC = {"column": True, "mismatch": False, "testmode": True, "logic_spice": True}
-BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "logic_spice": LOGIC_SPICE_ROWS}
+             "testmode_normal": testmode_normal_sequence, "logic_spice": logic_spice_sequence}
+LOGIC = {"column": True, "mismatch": False, "testmode": True, "testmode_normal": True, "logic_spice": True}
+BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "testmode_normal": range(ROWS),
+              "logic_spice": LOGIC_SPICE_ROWS}
 # A cell's sides as each deck names them. signoff spells a drawn block's inner nets for the blocks that a deck
-# instantiates itself, and benches/spice_run.py does so for the commands' decks. The testmode deck reaches the array
-# through cim_column, where neither does, so it names the extracted array's own flat nets.
+# instantiates itself, and benches/spice_run.py does so for the commands' decks.
 CELL_SIDE = {"column": "xdut.xarray.xrow{row}.{side}", "mismatch": "xarray.xrow{row}.{side}",
-             "testmode": "xdut.xarray.xrow{row}_{side}", "logic_spice": "xarray.xrow{row}.{side}"}
+             "testmode": "xdut.xarray.xrow{row}.{side}", "testmode_normal": "xdut.xarray.xrow{row}.{side}",
+             "logic_spice": "xarray.xrow{row}.{side}"}
 
 
 def sources(name):

@@ -1,4 +1,4 @@
-Tansum column in test mode: the sequencer's test run at TPIN against normal-mode counts
+Tansum column in test mode: the sequencer's test run at TPIN from the supply ramp
 .include column_fixture.sp
 .include testmode_stimulus.inc
 

@@ -6,6 +6,7 @@ import column_bench
 import measure
 import model_bench
 import spice_run
+import testmode_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -43,7 +44,7 @@ def test_power_drawn_backwards_fails():
         column_bench.power(backwards, case("logic_spice_ngspice.log"))
 
 
-@pytest.mark.parametrize("main", [column_bench.main, model_bench.main])
+@pytest.mark.parametrize("main", [column_bench.main, model_bench.main, testmode_bench.main])
 def test_commands_fail_without_their_inputs(tmp_path, monkeypatch, main):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

@@ -251,10 +251,23 @@ def sequencer_record(sequence, pin_errors=None, step_errors=None, injected=1.0, 
     return columns
 
 
+def normal_run(shift=None):
+    """The normal-mode deck's record, every count on its ideal step unless shifted (in LSB, upward)."""
+    sequence = stimulus.testmode_normal_sequence()
+    shift = shift or {}
+    record = waveform(sequence.evaluations,
+                      lambda evaluation: 0.75 - LSB * evaluation.expected + LSB * shift.get(evaluation.expected, 0.0))
+    return record, sequence.evaluations
+
+
+def judge(columns, evaluations, normal=None):
+    return figures.testmode(normal or normal_run(), (columns, evaluations), VDD)
+
+
 @pytest.mark.parametrize("errors", [{3: 0.3, 11: -0.45}, {3: 0.45, 11: -0.3}])
 def test_testmode_takes_the_worst_count_either_way(errors):
     sequence = stimulus.testmode_sequence()
-    found = values(figures.testmode(sequencer_record(sequence, pin_errors=errors), VDD, sequence.evaluations))
+    found = values(judge(sequencer_record(sequence, pin_errors=errors), sequence.evaluations))
     assert found["error_lsb"] == pytest.approx(0.45)
     # the pin reads low when the count reads high
     assert found["error_signed_lsb"] == pytest.approx(-0.45 if errors[3] > 0.4 else 0.45)
@@ -265,14 +278,14 @@ def test_testmode_takes_the_worst_count_either_way(errors):
 @pytest.mark.parametrize("injected", [1.0, 2.0, 0.0])
 def test_testmode_injection_counts_in_lsb_below_count_zero(injected):
     sequence = stimulus.testmode_sequence()
-    found = values(figures.testmode(sequencer_record(sequence, injected=injected), VDD, sequence.evaluations))
+    found = values(judge(sequencer_record(sequence, injected=injected), sequence.evaluations))
     assert found["injection_lsb"] == pytest.approx(injected)
 
 
 @pytest.mark.parametrize("step_errors", [{"mux_vrz": 0.003, "mux_nb": -0.005}, {"mux_vrz": -0.005, "mux_nb": 0.003}])
 def test_testmode_mux_error_against_the_follower_either_way(step_errors):
     sequence = stimulus.testmode_sequence()
-    found = values(figures.testmode(sequencer_record(sequence, step_errors=step_errors), VDD, sequence.evaluations))
+    found = values(judge(sequencer_record(sequence, step_errors=step_errors), sequence.evaluations))
     assert found["mux_error_mv"] == pytest.approx(5.0)
     assert found["vrz_shift_mv"] == pytest.approx(450 + step_errors["mux_vrz"] * 1e3)
     assert found["nb_shift_mv"] == pytest.approx(450 + step_errors["mux_nb"] * 1e3)
@@ -281,7 +294,7 @@ def test_testmode_mux_error_against_the_follower_either_way(step_errors):
 def test_testmode_misdecoded_mux_reads_another_node():
     sequence = stimulus.testmode_sequence()
     # NB's follower on the pin in the VRZ step
-    found = values(figures.testmode(sequencer_record(sequence, step_errors={"mux_vrz": 0.2}), VDD, sequence.evaluations))
+    found = values(judge(sequencer_record(sequence, step_errors={"mux_vrz": 0.2}), sequence.evaluations))
     assert found["mux_error_mv"] == pytest.approx(200.0)
 
 
@@ -292,15 +305,15 @@ def test_testmode_recovery_against_normal_count_16():
     for row, time in enumerate(columns["time"]):
         if recovery.start <= time <= recovery.read:
             columns["v(tpin)"][row] += 0.3 * LSB
-    assert values(figures.testmode(columns, VDD, sequence.evaluations))["recovery_lsb"] == pytest.approx(0.3)
+    assert values(judge(columns, sequence.evaluations))["recovery_lsb"] == pytest.approx(0.3)
 
 
 def test_testmode_done_late_or_early_counts():
     sequence = stimulus.testmode_sequence()
     never = sequencer_record(sequence, done=lambda evaluation: 0.0)
-    assert values(figures.testmode(never, VDD, sequence.evaluations))["done_errors"] == 1
+    assert values(judge(never, sequence.evaluations))["done_errors"] == 1
     always = sequencer_record(sequence, done=lambda evaluation: VDD)
-    assert values(figures.testmode(always, VDD, sequence.evaluations))["done_errors"] == len(sequence.evaluations)
+    assert values(judge(always, sequence.evaluations))["done_errors"] == len(sequence.evaluations)
 
 
 def test_testmode_without_the_injection_fails():
@@ -308,7 +321,22 @@ def test_testmode_without_the_injection_fails():
     columns = sequencer_record(sequence)
     evaluations = [evaluation for evaluation in sequence.evaluations if evaluation.kind != "injection"]
     with pytest.raises(measure.MeasureError):
-        figures.testmode(columns, VDD, evaluations)
+        judge(columns, evaluations)
+
+
+def test_testmode_judges_against_the_normal_run():
+    # the normal run's count 16 reads 0.2 LSB high: the test-mode count 16 and the recovery both differ by that
+    sequence = stimulus.testmode_sequence()
+    found = values(judge(sequencer_record(sequence), sequence.evaluations, normal=normal_run({16: 0.2})))
+    assert found["recovery_lsb"] == pytest.approx(0.2)
+    assert found["error_signed_lsb"] == pytest.approx(-0.2)
+
+
+def test_testmode_without_a_normal_count_fails():
+    sequence = stimulus.testmode_sequence()
+    record, evaluations = normal_run()
+    with pytest.raises(measure.MeasureError):
+        judge(sequencer_record(sequence), sequence.evaluations, normal=(record, evaluations[:-1]))
 
 
 def logic_record(sequence, lost=None):
@@ -340,9 +368,10 @@ def test_logic_spice_needs_every_read():
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert figures.main(["testmode"]) == 1
+    assert figures.main(["mismatch"]) == 1
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert figures.main(["testmode"]) == 1
+    assert figures.main(["mismatch"]) == 1
+    assert figures.main(["testmode"]) == 2
     assert figures.main(["nobench"]) == 2
     assert figures.main(["column"]) == 2
 

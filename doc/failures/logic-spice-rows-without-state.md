@@ -26,3 +26,14 @@ took 1557 s. A supply ramp drawn in 5 ns segments, each a breakpoint, let copies
 through at ss_cold, ff_hot and sf_hot (135 to 160 s), but the one at tt stopped at 41.55
 us, where five write inputs move at once, with "timestep too small" at the same CLK buffer node. That ramp was not
 taken.
+
+The cause was the bench's own driver, not column_ctrl. The failing node is the inner node of the kit buffer that
+drives CLK from the bench's pulse source, and that buffer sat on VBENCH, which ramped with VDD: in the first 100 ns
+its supply was below a threshold, its inner node held a few hundred nanovolts, and its output carries the clock pin
+of every flip-flop. In the column deck CLK goes into Icarus and drives no gate, so it never stopped there.
+
+Fix: in logic_spice the bench's drivers stand on a supply that is up from t = 0 and hold column_ctrl's inputs low
+while column_ctrl's own supply ramps, and the deck runs at the configuration's 1e-4 again. Copies of the deck ran
+through at all five corners in 134 to 156 s, each alone beside four others on 8 cores, with the logic's power at
+0.0373 uW at tt, 0.0143 uW at ss_cold, 0.745 uW at ff_hot, 0.157 uW at sf_hot and 0.0447 uW at fs_cold, as at 1e-5.
+
