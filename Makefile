@@ -4,7 +4,8 @@ BUILD := build
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc benches/testmode_normal_stimulus.inc \
-	benches/logic_spice_stimulus.inc benches/array_stimulus.inc
+	benches/logic_spice_stimulus.inc benches/array_stimulus.inc \
+	benches/powerdown_stimulus.inc benches/logic_modes_stimulus.inc
 
 .PHONY: all logic generated column test unit signoff clean
 
@@ -25,8 +26,8 @@ benches/%_stimulus.inc: benches/stimulus.py
 
 # LOGIC
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-LOGIC_PORTS := clk rst_n eval test we waddr[3:0] wdata act0 wl[15:0] pre_n wen din rst rstb \
-	sel[3:0] selb[3:0] testb inj tdone
+LOGIC_PORTS := clk rst_n eval test we waddr[3:0] wdata act0 pd wl[15:0] pre_n wen din rst rstb \
+	sel[3:0] selb[3:0] testb inj tdone sleep sleepb
 
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 

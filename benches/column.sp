@@ -1,4 +1,4 @@
-Tansum column: pattern write and read back, counts 0 to 16
+Tansum column from a supply ramp: writes and evaluations as its stimulus gives them
 .include column_fixture.sp
 .include column_stimulus.inc
 
@@ -9,11 +9,11 @@ Tansum column: pattern write and read back, counts 0 to 16
 
 .control
 set num_threads=1
-save v(hold) v(vout) i(vdd) i(vact)
+save v(hold) v(vout) v(xdut.nb) i(vdd) i(vact)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(hold) v(vout)
+wrdata column.dat v(hold) v(vout) v(xdut.nb)
 quit
 .endc
 .end

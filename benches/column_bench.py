@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import figures  # noqa: E402
 from measure import MeasureError, figure, read_wrdata  # noqa: E402
 from model_figures import printed  # noqa: E402
-from spice_run import BenchError, environment_of, ngspice  # noqa: E402
+from spice_run import BenchError, cpu_seconds, environment_of, ngspice  # noqa: E402
 from stimulus import SEQUENCES  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -40,10 +40,12 @@ def main():
         lines = figures.column(columns, vdd, SEQUENCES["column"]().evaluations) + power(column_log, logic_log)
         lines += [f"logic_{line}" for line in figures.logic_spice(read_wrdata(folder / "logic" / "logic_spice.dat"),
                                                                   vdd, SEQUENCES["logic_spice"]().evaluations)]
+        # The logic's current held in power-down at the end of its run, beside the array and the core asleep
+        lines.append(figure("logic_sleep_na", printed(logic_log, ["logic_sleep_na"])["logic_sleep_na"]))
     except (BenchError, MeasureError, ValueError) as error:
         print(f"column_bench: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    print("\n".join(lines + [figure("cpu_s", cpu_seconds())]))
     return 0
 
 

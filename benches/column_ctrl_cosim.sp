@@ -4,27 +4,31 @@
 * transistors elsewhere.
 .global VDD_COSIM
 
-.subckt column_ctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0
+.subckt column_ctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0 PD
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE VDD VSS
++ PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE SLEEP SLEEPB
++ VDD VSS
 
 * INPUTS
-aread [CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0]
-+ [d_clk d_rst_n d_eval d_test d_we d_waddr0 d_waddr1 d_waddr2 d_waddr3 d_wdata d_act0] threshold
+aread [CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0 PD]
++ [d_clk d_rst_n d_eval d_test d_we d_waddr0 d_waddr1 d_waddr2 d_waddr3 d_wdata d_act0 d_pd] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * LOGIC
-alogic [d_clk d_rst_n d_eval d_test d_we d_waddr0 d_waddr1 d_waddr2 d_waddr3 d_wdata d_act0]
+alogic [d_clk d_rst_n d_eval d_test d_we d_waddr0 d_waddr1 d_waddr2 d_waddr3 d_wdata d_act0 d_pd]
 + [d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15
-+ d_pre_n d_wen d_din d_rst d_rstb d_sel0 d_sel1 d_sel2 d_sel3 d_selb0 d_selb1 d_selb2 d_selb3 d_testb d_inj d_tdone]
++ d_pre_n d_wen d_din d_rst d_rstb d_sel0 d_sel1 d_sel2 d_sel3 d_selb0 d_selb1 d_selb2 d_selb3
++ d_testb d_inj d_tdone d_sleep d_sleepb]
 + netlist
 .model netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_ctrl_cosim.vvp"]
 
 * OUTPUTS
 adrive [d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15
-+ d_pre_n d_wen d_din d_rst d_rstb d_sel0 d_sel1 d_sel2 d_sel3 d_selb0 d_selb1 d_selb2 d_selb3 d_testb d_inj d_tdone]
++ d_pre_n d_wen d_din d_rst d_rstb d_sel0 d_sel1 d_sel2 d_sel3 d_selb0 d_selb1 d_selb2 d_selb3
++ d_testb d_inj d_tdone d_sleep d_sleepb]
 + [a_wl0 a_wl1 a_wl2 a_wl3 a_wl4 a_wl5 a_wl6 a_wl7 a_wl8 a_wl9 a_wl10 a_wl11 a_wl12 a_wl13 a_wl14 a_wl15
-+ a_pre_n a_wen a_din a_rst a_rstb a_sel0 a_sel1 a_sel2 a_sel3 a_selb0 a_selb1 a_selb2 a_selb3 a_testb a_inj a_tdone]
++ a_pre_n a_wen a_din a_rst a_rstb a_sel0 a_sel1 a_sel2 a_sel3 a_selb0 a_selb1 a_selb2 a_selb3
++ a_testb a_inj a_tdone a_sleep a_sleepb]
 + levels
 .model levels dac_bridge out_low=0 out_high={vdd} out_undef=0
 xbuf_wl0 WL0 a_wl0 VDD_COSIM VSS sg13g2_buf_1
@@ -59,5 +63,7 @@ xbuf_selb3 SELB3 a_selb3 VDD_COSIM VSS sg13g2_buf_1
 xbuf_testb TESTB a_testb VDD_COSIM VSS sg13g2_buf_1
 xbuf_inj INJ a_inj VDD_COSIM VSS sg13g2_buf_1
 xbuf_tdone TDONE a_tdone VDD_COSIM VSS sg13g2_buf_1
+xbuf_sleep SLEEP a_sleep VDD_COSIM VSS sg13g2_buf_1
+xbuf_sleepb SLEEPB a_sleepb VDD_COSIM VSS sg13g2_buf_1
 
 .ends column_ctrl

@@ -1,9 +1,12 @@
-// The synthesised column_ctrl behind one input and one output vector, for ngspice's d_cosim.
+// The synthesised column_ctrl behind one input vector and two output vectors, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
+// d_cosim's Icarus bridge keeps one 32-bit word of each port, and with 34 outputs in one vector
+// ngspice hung at the first time step. The power-down lines therefore take a second vector.
 module column_ctrl_cosim (
-  input  logic [10:0] pins_in,   // CLK RST_N EVAL TEST WE WADDR0..3 WDATA ACT0, left to right
-  output logic [31:0] pins_out   // WL0..15 PRE_N WEN DIN RST RSTB SEL0..3 SELB0..3 TESTB INJ TDONE
+  input  logic [11:0] pins_in,    // CLK RST_N EVAL TEST WE WADDR0..3 WDATA ACT0 PD, left to right
+  output logic [31:0] pins_out,   // WL0..15 PRE_N WEN DIN RST RSTB SEL0..3 SELB0..3 TESTB INJ TDONE
+  output logic [1:0]  pins_power  // SLEEP SLEEPB
 );
 
   logic [3:0]  waddr;
@@ -11,34 +14,37 @@ module column_ctrl_cosim (
   logic [3:0]  sel, selb;
 
   // d_cosim hands a vector's bits over from its left index, so the SPICE port order reads left to right
-  assign waddr = {pins_in[2], pins_in[3], pins_in[4], pins_in[5]};
+  assign waddr = {pins_in[3], pins_in[4], pins_in[5], pins_in[6]};
 
   column_ctrl logic_netlist (
-    .clk   (pins_in[10]),
-    .rst_n (pins_in[9]),
-    .eval  (pins_in[8]),
-    .test  (pins_in[7]),
-    .we    (pins_in[6]),
+    .clk    (pins_in[11]),
+    .rst_n  (pins_in[10]),
+    .eval   (pins_in[9]),
+    .test   (pins_in[8]),
+    .we     (pins_in[7]),
     .\waddr[0] (waddr[0]),
     .\waddr[1] (waddr[1]),
     .\waddr[2] (waddr[2]),
     .\waddr[3] (waddr[3]),
-    .wdata (pins_in[1]),
-    .act0  (pins_in[0]),
+    .wdata  (pins_in[2]),
+    .act0   (pins_in[1]),
+    .pd     (pins_in[0]),
     .\wl[0] (wl[0]), .\wl[1] (wl[1]), .\wl[2] (wl[2]), .\wl[3] (wl[3]),
     .\wl[4] (wl[4]), .\wl[5] (wl[5]), .\wl[6] (wl[6]), .\wl[7] (wl[7]),
     .\wl[8] (wl[8]), .\wl[9] (wl[9]), .\wl[10] (wl[10]), .\wl[11] (wl[11]),
     .\wl[12] (wl[12]), .\wl[13] (wl[13]), .\wl[14] (wl[14]), .\wl[15] (wl[15]),
-    .pre_n (pins_out[15]),
-    .wen   (pins_out[14]),
-    .din   (pins_out[13]),
-    .rst   (pins_out[12]),
-    .rstb  (pins_out[11]),
+    .pre_n  (pins_out[15]),
+    .wen    (pins_out[14]),
+    .din    (pins_out[13]),
+    .rst    (pins_out[12]),
+    .rstb   (pins_out[11]),
     .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
     .\selb[0] (selb[0]), .\selb[1] (selb[1]), .\selb[2] (selb[2]), .\selb[3] (selb[3]),
-    .testb (pins_out[2]),
-    .inj   (pins_out[1]),
-    .tdone (pins_out[0])
+    .testb  (pins_out[2]),
+    .inj    (pins_out[1]),
+    .tdone  (pins_out[0]),
+    .sleep  (pins_power[1]),
+    .sleepb (pins_power[0])
   );
 
   for (genvar i = 0; i < 16; i++) begin : gen_wordline

@@ -12,7 +12,7 @@ vbench VBENCH 0 pwl(0 0 {ramp} {vdd})
 vact VACT 0 pwl(0 0 {ramp} {vdd})
 vcosim VDD_COSIM 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}
-xbias IBIAS VDD VREF 0 bias_source
+xbias IBIAS VDD VREF 0 bias_source current={ibias}
 vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
@@ -20,7 +20,7 @@ xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's dec
 * COLUMN
 xdut VDD 0 IBIAS VCM CLK EVAL
 + ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
-+ RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST VOUT TPIN TDONE cim_column
++ RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST PD VOUT TPIN TDONE cim_column
 
 * LOADS
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load

@@ -1,4 +1,4 @@
-// Self-checking testbench of column_ctrl inside the column model: normal mode, then the test sequence.
+// Self-checking testbench of column_ctrl inside the column model: normal mode, the test sequence and power-down.
 `timescale 1ns / 1ps
 
 module logic_bench;
@@ -16,6 +16,8 @@ module logic_bench;
   localparam real SUPPLY     = 1.2;
   localparam real REFERENCE  = 0.75;
   localparam real TOLERANCE  = 0.25;     // LSB
+  localparam real PARKED     = 0.1e-3;   // V, VOUT against VCM asleep, well inside OFFSET
+  localparam real PARK_TIME  = 2000.0;   // ns from sleep to the parked check
 
   logic        CLK = 1'b0;
   logic        EVAL = 1'b0;
@@ -25,6 +27,7 @@ module logic_bench;
   logic        WDATA = 1'b0;
   logic        WE = 1'b0;
   logic        TEST = 1'b0;
+  logic        PD = 1'b0;
   logic        TDONE;
   real         VDD = SUPPLY;
   real         VCM = REFERENCE;
@@ -53,18 +56,23 @@ module logic_bench;
     return VCM + dut.OFFSET - count * lsb();
   endfunction
 
+  function automatic bit near(input real value, input real target, input real tolerance);
+    return value > target - tolerance && value < target + tolerance;
+  endfunction
+
   // MONITORS
-  // Sampled every 10 ns between the bench's events: a raised wordline needs a write cycle with CLK and EVAL low and one row,
-  // and never meets a raised activation on its own row.
+  // Sampled every 10 ns between the bench's events: a raised wordline needs a write cycle with CLK and EVAL low, the
+  // column awake and one row, and never meets a raised activation on its own row. RST is the inverse of EVAL, and high
+  // asleep.
   initial begin
     #5;
     forever begin
       #10;
       if (dut.wl !== 16'd0)
-        check(!CLK && !EVAL && dut.wen === 1'b1 && $onehot(dut.wl) && (dut.wl & ACT) === 16'd0,
-              $sformatf("wordlines %h with CLK %b, EVAL %b, ACT %h", dut.wl, CLK, EVAL, ACT));
-      if (RST_N && dut.rst !== !EVAL)
-        check(1'b0, "RST must be the inverse of EVAL");
+        check(!CLK && !EVAL && dut.wen === 1'b1 && dut.sleep === 1'b0 && $onehot(dut.wl) && (dut.wl & ACT) === 16'd0,
+              $sformatf("wordlines %h with CLK %b, EVAL %b, sleep %b, ACT %h", dut.wl, CLK, EVAL, dut.sleep, ACT));
+      if (RST_N && dut.rst !== (!EVAL || dut.sleep === 1'b1))
+        check(1'b0, $sformatf("RST %b with EVAL %b and sleep %b", dut.rst, EVAL, dut.sleep));
     end
   end
 
@@ -78,12 +86,16 @@ module logic_bench;
   endtask
 
   // Inputs lead the rising edge by 50 ns; the clock after the last write ends its cycle.
-  task automatic write(input logic [3:0] row, input logic value);
+  task automatic request_write(input logic [3:0] row, input logic value);
     WE    = 1'b1;
     WADDR = row;
     WDATA = value;
     #50 clocks(1);
     WE = 1'b0;
+  endtask
+
+  task automatic write(input logic [3:0] row, input logic value);
+    request_write(row, value);
     written[row] = value;
   endtask
 
@@ -202,6 +214,94 @@ module logic_bench;
     #1 check(dut.sel === 4'b0000 && TDONE === 1'b0, "mux off and TDONE low once TEST falls");
   endtask
 
+  // POWER-DOWN
+  task automatic expect_parked(input string when);
+    check(dut.sleep === 1'b1 && dut.rst === 1'b1, $sformatf("%s: asleep with the reset switch closed", when));
+    check(near(VOUT, VCM, PARKED), $sformatf("%s: VOUT %.5f V parked at VCM", when, VOUT));
+  endtask
+
+  task automatic expect_count(input real held, input logic [15:0] rows, input string when);
+    check(near(held, level(ones(written & rows)), TOLERANCE * lsb()),
+          $sformatf("%s: count %0d reads %.4f V", when, ones(written & rows), held));
+  endtask
+
+  task automatic power_down();
+    real held, pin, lead;
+    logic [3:0] select;
+    logic [15:0] rows;
+
+    // a pattern with row 0 set, so that an evaluation of every row never reads count 0
+    for (int row = 0; row < 16; row++)
+      write(row[3:0], row == 0 || ($urandom(seed) & 1));
+    end_writes();
+    #(PERIOD - HIGH);
+
+    // asleep with EVAL low: writes ignored, evaluations read VCM
+    PD = 1'b1;
+    #(PARK_TIME);
+    expect_parked("PD with EVAL low");
+    request_write(4'd0, 1'b0);
+    request_write(4'd1, !written[1]);
+    end_writes();
+    check(dut.weights === written, $sformatf("weights %h after writes asleep, %h written", dut.weights, written));
+    for (int step = 0; step < 3; step++) begin
+      evaluate(16'hffff, 0, held, pin, select);
+      check(near(held, VCM, PARKED), $sformatf("evaluation asleep reads %.5f V", held));
+    end
+    expect_parked("after evaluations asleep");
+
+    // awake again once the wake time has passed, the pattern kept
+    PD = 1'b0;
+    #(dut.WAKE_AT_BIAS * 1e9);
+    check(dut.weights === written, $sformatf("weights %h after the sleep, %h written", dut.weights, written));
+    for (int step = 0; step < 4; step++) begin
+      rows = $urandom(seed);
+      evaluate(rows, 0, held, pin, select);
+      expect_count(held, rows, "after the sleep");
+    end
+
+    // PD rising in an evaluation: held right, then parked once EVAL falls
+    rows = $urandom(seed) | 16'h0001;
+    fork
+      evaluate(rows, 0, held, pin, select);
+      begin
+        #(HIGH / 2) PD = 1'b1;
+        #(HIGH / 2 - 1) check(dut.sleep === 1'b0, "PD in an evaluation: awake until EVAL falls");
+        #2 check(dut.sleep === 1'b1, "PD in an evaluation: asleep once EVAL falls");
+      end
+    join
+    expect_count(held, rows, "PD in an evaluation");
+    expect_parked("after the evaluation that PD met");
+
+    // an evaluation whose t0 comes half the wake time after PD falls reads VCM + OFFSET, the next one reads right
+    lead = dut.WAKE_AT_BIAS * 1e9 / 2 - T0;
+    rows = 16'hffff;
+    if (lead > 0) begin
+      PD = 1'b0;
+      #(lead) evaluate(rows, 0, held, pin, select);
+    end else
+      fork
+        evaluate(rows, 0, held, pin, select);
+        #(-lead) PD = 1'b0;
+      join
+    check(near(held, level(0), TOLERANCE * lsb()), $sformatf("t0 inside the wake reads %.4f V, not count %0d",
+                                                             held, ones(written)));
+    evaluate(rows, 0, held, pin, select);
+    expect_count(held, rows, "t0 after the wake");
+
+    // the tester owns the column: PD high through the whole test sequence, asleep once TEST falls
+    PD = 1'b1;
+    #(PARK_TIME);
+    expect_parked("PD before test mode");
+    test_mode();
+    #(PARK_TIME);
+    expect_parked("TEST falling with PD high");
+    PD = 1'b0;
+    #(dut.WAKE_AT_BIAS * 1e9);
+    evaluate(16'hffff, 0, held, pin, select);
+    expect_count(held, 16'hffff, "awake after test mode");
+  endtask
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
     #1 RST_N = 1'b0;
@@ -210,6 +310,7 @@ module logic_bench;
     normal_mode();
     test_mode();
     normal_mode();
+    power_down();
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -13,25 +13,26 @@ module logic_reset;
   logic [3:0]  waddr = 4'd0;
   logic        wdata = 1'b0;
   logic        act0 = 1'b0;
+  logic        pd = 1'b1;
   logic [15:0] wl;
-  logic        pre_n, wen, din, rst, rstb, testb, inj, tdone;
+  logic        pre_n, wen, din, rst, rstb, testb, inj, tdone, sleep, sleepb;
   logic [3:0]  sel, selb;
 
-  logic [39:0] unknown = '0;   // every output bit that was ever unknown at a check
+  logic [33:0] unknown = '0;   // every output bit that was ever unknown at a check
   int          checks = 0;
 
   column_ctrl dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic logic [39:0] outputs();
-    return {wl, pre_n, wen, din, rst, rstb, sel, selb, testb, inj, tdone};
+  function automatic logic [33:0] outputs();
+    return {wl, pre_n, wen, din, rst, rstb, sel, selb, testb, inj, tdone, sleep, sleepb};
   endfunction
 
   task automatic check();
-    logic [39:0] now;
+    logic [33:0] now;
     now = outputs();
-    for (int bit_index = 0; bit_index < 40; bit_index++)
+    for (int bit_index = 0; bit_index < 34; bit_index++)
       if ($isunknown(now[bit_index]))
         unknown[bit_index] = 1'b1;
     checks++;
@@ -59,11 +60,14 @@ module logic_reset;
   endtask
 
   initial begin
-    // POWER-UP IN RESET, NORMAL MODE
+    // POWER-UP IN RESET, NORMAL MODE, PD HIGH
     #(3 * PERIOD);
     check();
     @(negedge clk);
     rst_n = 1'b1;
+    #1 check();
+    check_edges(2);
+    pd = 1'b0;
     #1 check();
 
     // NORMAL WRITES AND AN EVALUATION
@@ -76,7 +80,23 @@ module logic_reset;
     evaluation();
     check_edges(2);
 
-    // TEST MODE: CLEAR, TWO COUNTS AND A RESET IN THE MIDDLE
+    // PD IN AN EVALUATION, AN EVALUATION ASLEEP, A RESET ASLEEP
+    fork
+      evaluation();
+      #4000 pd = 1'b1;
+    join
+    check_edges(2);
+    evaluation();
+    rst_n = 1'b0;
+    #1 check();
+    rst_n = 1'b1;
+    check_edges(2);
+    pd = 1'b0;
+    #1 check();
+
+    // TEST MODE WITH PD HIGH: CLEAR, TWO COUNTS AND A RESET IN THE MIDDLE
+    pd = 1'b1;
+    #1 check();
     test = 1'b1;
     #1 check();
     check_edges(20);
@@ -95,6 +115,9 @@ module logic_reset;
     rst_n = 1'b1;
     check_edges(4);
     test = 1'b0;
+    #1 check();
+    check_edges(2);
+    pd = 1'b0;
     #1 check();
     check_edges(2);
 

@@ -1,4 +1,4 @@
-Tansum column_ctrl as transistors: writes into two rows, evaluations, reset switch edges
+Tansum column_ctrl as transistors: writes into two rows, evaluations, reset switch edges, power-down
 .include ../build/logic/column_ctrl.sp
 .include adc_load.sp
 .include bias_source.sp
@@ -16,15 +16,15 @@ vlogic VLOGIC 0 pwl(0 0 {ramp} {vdd})
 vbench VBENCH 0 {vdd}
 vact VACT 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}
-xbias IBIAS VDD VREF 0 bias_source
+xbias IBIAS VDD VREF 0 bias_source current={ibias}
 vcm VCM_SRC 0 pwl(0 0 {ramp} 0.75)
 xvcm VCM_SRC VCM 0 rppd w=0.5u l=19u
 xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's decoupling, 1 pF
 
 * CONTROL
-xctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0
+xctrl CLK RST_N EVAL TEST WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA ACT0 PD
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE VLOGIC 0 column_ctrl
++ PRE_N WEN DIN RST RSTB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TESTB INJ TDONE SLEEP SLEEPB VLOGIC 0 column_ctrl
 
 * ROWS
 * The whole array. The stimulus writes and reads the first and the last row, so every address bit moves, and the
@@ -34,7 +34,7 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL 
 xwrite BL BLB PRE_N WEN DIN VDD 0 write_driver
 
 * CORE AND MUX
-xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD 0 core
+xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB SLEEP SLEEPB VDD 0 core
 xmux VOUT VCM VRZ NB TEST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TPIN VDD 0 test_mux
 xwire_vout VOUT 0 cparasitic c=20f
 xwire_ibias IBIAS 0 cparasitic c=50f
@@ -47,6 +47,8 @@ xpin TPIN 0 cap_cmim w=36.5u l=36.5u
 .meas tran ilogic avg i(vlogic) from={power_from} to={power_to}
 .meas tran logic_current_na param='-ilogic*1e9'
 .meas tran logic_power_uw param='-ilogic*vdd*1e6'
+.meas tran ilogic_sleep avg i(vlogic) from={sleep_from} to={sleep_to}
+.meas tran logic_sleep_na param='-ilogic_sleep*1e9'
 
 .control
 set num_threads=1

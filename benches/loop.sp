@@ -29,7 +29,7 @@ XBSAMPLE sample high vdd vss sg13g2_buf_1
 XBSAMPLEB sampleb low vdd vss sg13g2_buf_1
 
 * CORE
-xcore vcm col amp out ibias nb vrz test testb rst rstb vdd vss core
+xcore vcm col amp out ibias nb vrz test testb rst rstb vss vdd vdd vss core
 
 * LOOP BREAK
 * The OTA's output pin is the only place the loop passes once in every phase.
@@ -71,90 +71,110 @@ Rtester tpin 0 1G                                           $ keeps TPIN defined
 .control
 set num_threads=1
 save out amp vdd vinj#branch
-
+set wr_singlescale
+set wr_vecnames
 op
 let vdd_level = v(vdd)
 set high = $&vdd_level
 
-* EVALUATION, ADC LOAD
-alter Vinj ac = 1
-alter Iinj ac = 0
-ac dec 40 1k 1g
-alter Vinj ac = 0
-alter Iinj ac = 1
-ac dec 40 1k 1g
-let tv = -ac1.v(amp) / ac1.v(out)
-let ti = ac2.i(Vinj) / (1 - ac2.i(Vinj))
-let t = (tv * ti - 1) / (tv + ti + 2)
-let t_db = db(t)
-let t_phase = 180 / pi * cph(t)
-let fc = -1
-let phase_c = -1000
-meas ac fc when t_db=0
-meas ac phase_c find t_phase at=fc
-let pm = phase_c + 180
-let fc_mhz = fc / 1e6
-set pm_adc = $&pm
-set fc_adc = $&fc_mhz
-set wr_singlescale
-set wr_vecnames
-wrdata loop_adc.dat t_db t_phase
+* The same three loops at IBIAS, IBIAS/2 and IBIAS/4. The replica keeps Rz at a fixed multiple of 1/gm2, so the
+* margins should hold at every bias.
+foreach divisor 1 2 4
+  set suffix = ""
+  if $divisor = 2
+    set suffix = _half
+  end
+  if $divisor = 4
+    set suffix = _quarter
+  end
+  let bias = 250n / $divisor
+  alter Ibias dc = $&bias
 
-* EVALUATION, TEST MODE WITH MUX AND PIN
-alter Vtest_in dc = $high
-alter Vtestb_in dc = 0
-alter Vsel_in dc = $high
-alter Vselb_in dc = 0
-alter Vinj ac = 1
-alter Iinj ac = 0
-ac dec 40 1k 1g
-alter Vinj ac = 0
-alter Iinj ac = 1
-ac dec 40 1k 1g
-let tv = -ac3.v(amp) / ac3.v(out)
-let ti = ac4.i(Vinj) / (1 - ac4.i(Vinj))
-let t = (tv * ti - 1) / (tv + ti + 2)
-let t_db = db(t)
-let t_phase = 180 / pi * cph(t)
-let fc = -1
-let phase_c = -1000
-meas ac fc when t_db=0
-meas ac phase_c find t_phase at=fc
-let pm = phase_c + 180
-let fc_mhz = fc / 1e6
-set pm_pin = $&pm
-set fc_pin = $&fc_mhz
-wrdata loop_pin.dat t_db t_phase
+  * EVALUATION, ADC LOAD
+  alter Vtest_in dc = 0
+  alter Vtestb_in dc = $high
+  alter Vsel_in dc = 0
+  alter Vselb_in dc = $high
+  alter Vrst_in dc = 0
+  alter Vrstb_in dc = $high
+  op
+  alter Vinj ac = 1
+  alter Iinj ac = 0
+  ac dec 40 1k 1g
+  set voltage_plot = $curplot
+  alter Vinj ac = 0
+  alter Iinj ac = 1
+  ac dec 40 1k 1g
+  let tv = -{$voltage_plot}.v(amp) / {$voltage_plot}.v(out)
+  let ti = i(Vinj) / (1 - i(Vinj))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let t_db = db(t)
+  let t_phase = 180 / pi * cph(t)
+  let fc = -1
+  let phase_c = -1000
+  meas ac fc when t_db=0
+  meas ac phase_c find t_phase at=fc
+  let pm = phase_c + 180
+  let fc_mhz = fc / 1e6
+  echo "pm_adc{$suffix}_deg = $&pm"
+  echo "fc_adc{$suffix}_mhz = $&fc_mhz"
+  if $divisor = 1
+    wrdata loop_adc.dat t_db t_phase
+  end
 
-* RESET PHASE WITH MUX AND PIN
-alter Vrst_in dc = $high
-alter Vrstb_in dc = 0
-alter Vinj ac = 1
-alter Iinj ac = 0
-ac dec 40 1k 1g
-alter Vinj ac = 0
-alter Iinj ac = 1
-ac dec 40 1k 1g
-let tv = -ac5.v(amp) / ac5.v(out)
-let ti = ac6.i(Vinj) / (1 - ac6.i(Vinj))
-let t = (tv * ti - 1) / (tv + ti + 2)
-let t_db = db(t)
-let t_phase = 180 / pi * cph(t)
-let fc = -1
-let phase_c = -1000
-meas ac fc when t_db=0
-meas ac phase_c find t_phase at=fc
-let pm = phase_c + 180
-let fc_mhz = fc / 1e6
-set pm_reset = $&pm
-set fc_reset = $&fc_mhz
+  * EVALUATION, TEST MODE WITH MUX AND PIN
+  alter Vtest_in dc = $high
+  alter Vtestb_in dc = 0
+  alter Vsel_in dc = $high
+  alter Vselb_in dc = 0
+  alter Vinj ac = 1
+  alter Iinj ac = 0
+  ac dec 40 1k 1g
+  set voltage_plot = $curplot
+  alter Vinj ac = 0
+  alter Iinj ac = 1
+  ac dec 40 1k 1g
+  let tv = -{$voltage_plot}.v(amp) / {$voltage_plot}.v(out)
+  let ti = i(Vinj) / (1 - i(Vinj))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let t_db = db(t)
+  let t_phase = 180 / pi * cph(t)
+  let fc = -1
+  let phase_c = -1000
+  meas ac fc when t_db=0
+  meas ac phase_c find t_phase at=fc
+  let pm = phase_c + 180
+  let fc_mhz = fc / 1e6
+  echo "pm_pin{$suffix}_deg = $&pm"
+  echo "fc_pin{$suffix}_mhz = $&fc_mhz"
+  if $divisor = 1
+    wrdata loop_pin.dat t_db t_phase
+  end
 
-echo "pm_adc_deg = $pm_adc"
-echo "fc_adc_mhz = $fc_adc"
-echo "pm_pin_deg = $pm_pin"
-echo "fc_pin_mhz = $fc_pin"
-echo "pm_reset_deg = $pm_reset"
-echo "fc_reset_mhz = $fc_reset"
+  * RESET PHASE WITH MUX AND PIN
+  alter Vrst_in dc = $high
+  alter Vrstb_in dc = 0
+  alter Vinj ac = 1
+  alter Iinj ac = 0
+  ac dec 40 1k 1g
+  set voltage_plot = $curplot
+  alter Vinj ac = 0
+  alter Iinj ac = 1
+  ac dec 40 1k 1g
+  let tv = -{$voltage_plot}.v(amp) / {$voltage_plot}.v(out)
+  let ti = i(Vinj) / (1 - i(Vinj))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let t_db = db(t)
+  let t_phase = 180 / pi * cph(t)
+  let fc = -1
+  let phase_c = -1000
+  meas ac fc when t_db=0
+  meas ac phase_c find t_phase at=fc
+  let pm = phase_c + 180
+  let fc_mhz = fc / 1e6
+  echo "pm_reset{$suffix}_deg = $&pm"
+  echo "fc_reset{$suffix}_mhz = $&fc_mhz"
+end
 .endc
 
 .end

@@ -22,7 +22,7 @@ xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD VDD
 
 * CORE
 * Normal mode: TEST low, and the reset switch follows EVAL.
-xcore VCM COL VOUT VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL VDD 0 core
+xcore VCM COL VOUT VOUT IBIAS NB VRZ 0 VDD EVAL_N EVAL 0 VDD VDD 0 core
 xwire_vout VOUT 0 cparasitic c=20f
 xwire_ibias IBIAS 0 cparasitic c=50f
 

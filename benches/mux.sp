@@ -16,7 +16,7 @@ xcvcm VCM 0 cap_cmim w=25.8u l=25.8u                       $ the reference's dec
 
 * CORE
 * In test mode from the start, so MZ2 is off and the followers are powered.
-xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB VDD 0 core
+xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB 0 VDD VDD 0 core
 xwire_vout VOUT 0 cparasitic c=20f
 xwire_ibias IBIAS 0 cparasitic c=50f
 

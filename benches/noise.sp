@@ -23,7 +23,7 @@ XBSAMPLE sample high vdd vss sg13g2_buf_1
 XBSAMPLEB sampleb low vdd vss sg13g2_buf_1
 
 * CORE
-xcore vcm col out out ibias nb vrz test testb rst rstb vdd vss core
+xcore vcm col out out ibias nb vrz test testb rst rstb vss vdd vdd vss core
 
 * DC PATH
 * Closes the loop below about 10 Hz, so it sets the operating point and leaves the
@@ -75,27 +75,6 @@ save vdd temperature vktc#branch onoise_spectrum onoise_total inoise_spectrum in
 * Above 100 MHz the spectrum at VOUT is the ADC switch's own thermal noise on its
 * 1 pF, which belongs to the ADC's sampling, so the integral stops there.
 
-* EVALUATION
-noise v(out) Vcm dec 20 100 100meg
-let noise_uv = onoise_total * 1e6
-set eval_uv = $&noise_uv
-
-* The spectrum is in the first of the two plots that .noise makes.
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise_eval.dat onoise_spectrum
-
-* RESET PHASE
-op
-let vdd_level = v(vdd)
-set high = $&vdd_level
-alter Vrst_in dc = $high
-alter Vrstb_in dc = 0
-noise v(out) Vcm dec 20 100 100meg
-let noise_uv = onoise_total * 1e6
-set reset_uv = $&noise_uv
-
 * KT/C
 noise v(ktc) Vktc dec 20 100 100g
 let noise_uv = onoise_total * 1e6
@@ -104,24 +83,57 @@ set ktc_uv = $&noise_uv
 * KT/C EXPECTED FROM CF AND TEMPERATURE
 op
 let kelvin = v(temperature) + 273.15
+let vdd_level = v(vdd)
+set high = $&vdd_level
 ac lin 1 1meg 1meg
 let cf = abs(i(Vktc)) / (2 * pi * 1meg)
 let expected_uv = sqrt(1.380649e-23 * kelvin / cf) * 1e6
 let ratio = $ktc_uv / expected_uv
 set ktc_ratio = $&ratio
-
-* SUM
-let total = sqrt($eval_uv ^ 2 + $reset_uv ^ 2 + $ktc_uv ^ 2)
-echo "eval_uv = $eval_uv"
-echo "reset_uv = $reset_uv"
 echo "ktc_uv = $ktc_uv"
 echo "ktc_model_ratio = $ktc_ratio"
 
-* The sum is printed only when the kit resistor's noise matches kT/C, so a model
-* that drops resistor noise leaves the figure missing.
-if ratio > 0.9
-  if ratio < 1.1
-    echo "output_uv = $&total"
+* EVALUATION AND RESET PHASE AT IBIAS AND IBIAS/4
+foreach divisor 1 4
+  set suffix = ""
+  if $divisor = 4
+    set suffix = _quarter
+  end
+  let bias = 250n / $divisor
+  alter Ibias dc = $&bias
+
+  * EVALUATION
+  alter Vrst_in dc = 0
+  alter Vrstb_in dc = $high
+  noise v(out) Vcm dec 20 100 100meg
+  let noise_uv = onoise_total * 1e6
+  set eval_uv = $&noise_uv
+  if $divisor = 1
+    * The spectrum is in the first of the two plots that .noise makes.
+    setplot previous
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise_eval.dat onoise_spectrum
+  end
+
+  * RESET PHASE
+  alter Vrst_in dc = $high
+  alter Vrstb_in dc = 0
+  noise v(out) Vcm dec 20 100 100meg
+  let noise_uv = onoise_total * 1e6
+  set reset_uv = $&noise_uv
+
+  * SUM
+  let total = sqrt($eval_uv ^ 2 + $reset_uv ^ 2 + $ktc_uv ^ 2)
+  echo "eval{$suffix}_uv = $eval_uv"
+  echo "reset{$suffix}_uv = $reset_uv"
+
+  * The sum is printed only when the kit resistor's noise matches kT/C, so a model
+  * that drops resistor noise leaves the figure missing.
+  if $ktc_ratio > 0.9
+    if $ktc_ratio < 1.1
+      echo "output{$suffix}_uv = $&total"
+    end
   end
 end
 .endc

@@ -17,7 +17,7 @@ XBSAMPLE sample high vdd vss sg13g2_buf_1
 XBSAMPLEB sampleb low vdd vss sg13g2_buf_1
 
 * DEVICE UNDER TEST
-XOTA vcm inn out ibias nb vrz vrz2 vdd vss ota
+XOTA vcm inn out ibias nb vrz vrz2 vss vdd vdd vss ota
 XRZB nb test testb vrz vrz2 vdd vss rz_bias
 
 * DC SERVO
@@ -33,6 +33,35 @@ XADC out adc sample sampleb vdd vss adc_load
 .control
 set num_threads=1
 save out
+
+* REPLICA RATIO
+* Rz is the channel resistance of MZ1 and MZ2 at zero drain current, and Rz times gm2 is what the replica holds.
+* MZ2 is off in test mode, so MZ1 alone gives the test-mode ratio.
+foreach divisor 1 2 4
+  set suffix = ""
+  if $divisor = 2
+    set suffix = _half
+  end
+  if $divisor = 4
+    set suffix = _quarter
+  end
+  let bias = 250n / $divisor
+  alter Ibias dc = $&bias
+  op
+  let gm2 = @n.xota.xm2.nsg13_lv_pmos[gm]
+  let gz1 = @n.xota.xmz1.nsg13_lv_pmos[gds]
+  let gz2 = @n.xota.xmz2.nsg13_lv_pmos[gds]
+  let ratio = gm2 / (gz1 + gz2)
+  let ratio_test = gm2 / gz1
+  let gm2_us = gm2 * 1e6
+  echo "rz_gm2{$suffix} = $&ratio"
+  echo "rz_gm2_test{$suffix} = $&ratio_test"
+  echo "gm2{$suffix}_us = $&gm2_us"
+end
+alter Ibias dc = 250n
+
+* The gain sweep keeps its vectors in the constants plot, which every later analysis sees.
+setplot const
 
 * OUTPUT AT 0.75 V, 0.53 V AND 0.31 V
 let gains = vector(3)

@@ -1,4 +1,5 @@
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -89,3 +90,9 @@ def environment_of(environ):
     except (KeyError, ValueError) as error:
         raise BenchError(f"SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set ({error})") from None
     return folder, vdd
+
+
+def cpu_seconds():
+    """CPU time of every simulator run that this process has waited for, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -22,9 +22,32 @@ LOGIC_RESET = 4e-6        # RST_N released
 ROWS = 16
 NUDGE = 0.3               # volts on one side of a cell at power-up
 SEED = 20261225
+IBIAS = 250e-9
+SLEEP_DEPTH = 50e-6       # the sleep current is averaged from this long after entry
+SLEEP_IDLE = 70e-6        # asleep with EVAL, ACT and CLK idle
+WAKE_LEAD = 10e-6         # PD falling to the next EVAL rising, at full rate
 
-BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST"]
+BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST", "PD"]
 ACT_LINES = [f"ACT{row}" for row in range(ROWS)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """An evaluation cycle's timing; the low rate stretches every interval by the same factor."""
+    period: float = EVAL_PERIOD
+    high: float = EVAL_HIGH
+    act_delay: float = ACT_DELAY
+    hold_lead: float = HOLD_LEAD
+    act_release: float = ACT_RELEASE
+    settle_after: float = SETTLE_AFTER
+    read_after: float = 0.15e-6
+
+    def stretched(self, factor):
+        return Timing(*(value * factor for value in dataclasses.astuple(self)))
+
+
+NORMAL = Timing()
+LOW_RATE = NORMAL.stretched(4)    # 25 kHz, for IBIAS/4
 
 
 @dataclasses.dataclass
@@ -33,24 +56,33 @@ class Evaluation:
     rows: tuple
     expected: int
     kind: str
-    act_release: float = ACT_RELEASE
+    act_release: float = None
+    timing: Timing = NORMAL
+
+    def __post_init__(self):
+        if self.act_release is None:
+            self.act_release = self.timing.act_release
 
     @property
     def t0(self):
-        return self.start + ACT_DELAY
+        return self.start + self.timing.act_delay
+
+    @property
+    def fall(self):
+        return self.start + self.timing.high
 
     @property
     def hold(self):
-        return self.start + EVAL_HIGH - HOLD_LEAD
+        return self.fall - self.timing.hold_lead
 
     @property
     def settle(self):
-        return self.t0 + SETTLE_AFTER
+        return self.t0 + self.timing.settle_after
 
     @property
     def read(self):
         """A moment after the hold, with ACT still high, where the held value is read."""
-        return self.start + EVAL_HIGH + 0.15e-6
+        return self.fall + self.timing.read_after
 
 
 class Timeline:
@@ -82,12 +114,16 @@ class Timeline:
 class Sequence:
     """Writes through the control logic and evaluations, in the order in which they happen."""
 
-    def __init__(self, start):
+    def __init__(self, start, timing=NORMAL, bias=IBIAS):
         self.timeline = Timeline(BENCH_INPUTS + ACT_LINES + ["SAMPLE"])
         self.now = start
+        self.timing = timing
+        self.bias = bias
         self.evaluations = []
         self.writes = []
         self.power_cycles = []    # whole evaluation cycles over which a bench averages supply current
+        self.windows = {}         # other averaging windows, by name
+        self.wake = None          # PD falling, for the wake time
 
     def power_up(self):
         self.timeline.set("RST_N", LOGIC_RESET, 1)
@@ -107,20 +143,20 @@ class Sequence:
             time += CLK_PERIOD
         self.now = time - CLK_PERIOD + SETUP + CLK_PERIOD / 2
 
-    def evaluate(self, rows, expected, kind, act_release=ACT_RELEASE):
+    def evaluate(self, rows, expected, kind, act_release=None):
         """One evaluation cycle, from EVAL rising to the end of its reset phase."""
         line, start = self.timeline, self.now
-        evaluation = Evaluation(start, tuple(sorted(rows)), expected, kind, act_release)
+        evaluation = Evaluation(start, tuple(sorted(rows)), expected, kind, act_release, self.timing)
         line.set("EVAL", start, 1)
         line.set("SAMPLE", evaluation.t0, 1)
         for row in rows:
             line.set(f"ACT{row}", evaluation.t0, 1)
         line.set("SAMPLE", evaluation.hold, 0)
-        line.set("EVAL", start + EVAL_HIGH, 0)
+        line.set("EVAL", evaluation.fall, 0)
         for row in rows:
-            line.set(f"ACT{row}", start + EVAL_HIGH + act_release, 0)
+            line.set(f"ACT{row}", evaluation.fall + evaluation.act_release, 0)
         self.evaluations.append(evaluation)
-        self.now = start + EVAL_PERIOD
+        self.now = start + self.timing.period
         return evaluation
 
     def clock(self, pulses, first_edge):
@@ -136,6 +172,17 @@ class Sequence:
 
     def set_test(self, level):
         self.timeline.set("TEST", self.now, level)
+
+    def set_pd(self, time, level):
+        self.timeline.set("PD", time, level)
+        if not level:
+            self.wake = time
+
+    def sleep(self, idle):
+        """PD raised in the reset phase, everything idle for the given time, then lowered."""
+        self.set_pd(self.now, 1)
+        self.now += idle
+        self.set_pd(self.now, 0)
 
 
 def weight_pattern():
@@ -226,8 +273,8 @@ def testmode_sequence():
 
 
 def logic_spice_sequence():
-    """Each value written into the first and the last row, each read back, and the last two evaluations whole
-    cycles with CLK idle, as in the column bench's count sweep."""
+    """Each value written into the first and the last row, each read back, the last two evaluations whole cycles
+    with CLK idle, as in the column bench's count sweep, and then PD held with every input idle."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
     first, last = LOGIC_SPICE_ROWS
@@ -239,48 +286,129 @@ def logic_spice_sequence():
     sequence.write([(first, 0), (last, 1)])
     sequence.idle(EVAL_PERIOD - EVAL_HIGH)
     sequence.power_cycles = [sequence.evaluate([first], 0, "readback"), sequence.evaluate([last], 1, "readback")]
+    sequence.set_pd(sequence.now, 1)
+    sequence.windows["sleep"] = (sequence.now + SLEEP_DEPTH, sequence.now + SLEEP_IDLE)
+    sequence.now += SLEEP_IDLE
+    return sequence
+
+
+def powerdown_sequence():
+    """A pattern stored and read, PD raised in the middle of an evaluation, asleep first with every input idle and
+    then with EVAL and ACT running, woken, and the pattern read back from its ones and from its zeros."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    pattern = weight_pattern()
+    ones = [row for row in range(ROWS) if pattern[row]]
+    zeros = [row for row in range(ROWS) if not pattern[row]]
+    everything = list(range(ROWS))
+    sequence.write(list(enumerate(pattern)))
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    sequence.evaluate([], 0, "zero")
+    sequence.evaluate(ones, len(ones), "before")
+
+    entry = sequence.evaluate(ones, len(ones), "entry")
+    sequence.set_pd(entry.start + EVAL_HIGH / 2, 1)
+    asleep = entry.fall + entry.act_release
+    sequence.windows["sleep"] = (asleep + SLEEP_DEPTH, asleep + SLEEP_IDLE)
+    sequence.now = asleep + SLEEP_IDLE
+
+    running = [sequence.evaluate(everything, 0, "asleep") for _ in range(2)]
+    sequence.windows["asleep_running"] = (running[0].start, sequence.now)
+    sequence.set_pd(sequence.now, 0)
+    sequence.idle(WAKE_LEAD)
+
+    sequence.evaluate(ones, len(ones), "wake")
+    sequence.evaluate(ones, len(ones), "readback")
+    sequence.evaluate(zeros, 0, "readback")
+    sequence.write([(row, 1) for row in everything])
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    sequence.evaluate(everything, ROWS, "full")
+    return sequence
+
+
+def lowrate_sequence(timing, bias, sleep):
+    """All ones written, counts 0 to 16 at the given timing and bias, and optionally one sleep and a wake
+    evaluation of count 16 whose EVAL rises WAKE_LEAD after PD falls, stretched as the timing is."""
+    sequence = Sequence(start=6e-6, timing=timing, bias=bias)
+    sequence.power_up()
+    sequence.write([(row, 1) for row in range(ROWS)])
+    sequence.idle(timing.period - timing.high)
+    order = count_order()
+    sequence.power_cycles = [sequence.evaluate(order[:count], count, "count") for count in range(ROWS + 1)]
+    if sleep:
+        stretch = timing.period / EVAL_PERIOD
+        sequence.sleep(2 * timing.period)
+        sequence.idle(WAKE_LEAD * stretch)
+        sequence.evaluate(order, ROWS, "wake")
+    return sequence
+
+
+def logic_modes_sequence():
+    """column_ctrl alone: whole evaluation cycles with CLK idle at 100 kHz and at 25 kHz, then PD held with every
+    input idle."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    sequence.power_cycles = [sequence.evaluate([0], 1, "count") for _ in range(2)]
+    sequence.windows["rate25"] = (sequence.now, sequence.now + 2 * LOW_RATE.period)
+    sequence.timing = LOW_RATE
+    for _ in range(2):
+        sequence.evaluate([0], 1, "count")
+    sequence.set_pd(sequence.now, 1)
+    sequence.windows["sleep"] = (sequence.now + SLEEP_DEPTH, sequence.now + SLEEP_IDLE)
+    sequence.now += SLEEP_IDLE
     return sequence
 
 
 LOGIC_SPICE_ROWS = (0, 15)
 SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode": testmode_sequence,
-             "testmode_normal": testmode_normal_sequence, "logic_spice": logic_spice_sequence}
-LOGIC = {"column": True, "mismatch": False, "testmode": True, "testmode_normal": True, "logic_spice": True}
+             "testmode_normal": testmode_normal_sequence, "logic_spice": logic_spice_sequence,
+             "powerdown": powerdown_sequence, "logic_modes": logic_modes_sequence}
+LOGIC = {"column": True, "mismatch": False, "testmode": True, "testmode_normal": True, "logic_spice": True,
+         "powerdown": True, "logic_modes": True}
 BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "testmode_normal": range(ROWS),
-              "logic_spice": LOGIC_SPICE_ROWS}
+              "logic_spice": LOGIC_SPICE_ROWS, "powerdown": range(ROWS), "logic_modes": [0]}
 # A cell's sides as each deck names them. signoff spells a drawn block's inner nets for the blocks that a deck
 # instantiates itself, and benches/spice_run.py does so for the commands' decks.
 CELL_SIDE = {"column": "xdut.xarray.xrow{row}.{side}", "mismatch": "xarray.xrow{row}.{side}",
              "testmode": "xdut.xarray.xrow{row}.{side}", "testmode_normal": "xdut.xarray.xrow{row}.{side}",
-             "logic_spice": "xarray.xrow{row}.{side}"}
+             "logic_spice": "xarray.xrow{row}.{side}", "powerdown": "xdut.xarray.xrow{row}.{side}",
+             "logic_modes": None}
 
 
 def sources(name):
-    """The deck lines that drive the bench's inputs through kit buffers."""
-    sequence = SEQUENCES[name]()
+    """The deck lines that drive a committed bench's inputs through kit buffers."""
+    return deck_sources(SEQUENCES[name](), name, BENCH_ROWS[name], LOGIC[name], CELL_SIDE[name])
+
+
+def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None):
+    """A sequence as deck lines: a kit buffer on each input, the cells' power-up states when the deck holds the
+    array (cell_side names a cell's side), the bias and the stop time, and the averaging windows."""
     line = sequence.timeline
-    lines = [f"* generated by benches/stimulus.py {name}; edit the generator, not this file", ""]
-    rows = list(BENCH_ROWS[name])
-    inputs = (BENCH_INPUTS if LOGIC[name] else ["EVAL"]) + [f"ACT{row}" for row in rows] + ["SAMPLE"]
+    lines = [f"* generated by benches/stimulus.py {title}; edit the generator, not this file", ""]
+    inputs = (BENCH_INPUTS if logic else ["EVAL"]) + [f"ACT{row}" for row in rows] + ["SAMPLE"]
     for signal in inputs:
         supply = "VACT" if signal in ACT_LINES else "VBENCH"
         lines.append(f"v_{signal.lower()} {signal}_SRC 0 pwl({line.pwl(signal)})")
         lines.append(f"xbuf_{signal.lower()} {signal} {signal}_SRC {supply} 0 sg13g2_buf_1")
     lines.append("xinv_sample SAMPLE_N SAMPLE VBENCH 0 sg13g2_inv_1")
-    if not LOGIC[name]:
+    if not logic:
         lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
 
     # A small charge on one side of each cell at t = 0, with the supplies still at zero, decides how it powers up.
     # The benches with logic write their weights; the mismatch bench reads the power-up states.
     # Every bench holds the whole array, so every cell gets its state, driven or not.
-    states = power_up_states() if LOGIC[name] else [1] * ROWS
-    sides = [CELL_SIDE[name].format(row=row, side="q" if states[row] else "qb") for row in range(ROWS)]
-    nudges = [f"v({side})={NUDGE}" for side in sides]
-    lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]
-    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u")
+    if cell_side:
+        states = power_up_states() if logic else [1] * ROWS
+        sides = [cell_side.format(row=row, side="q" if states[row] else "qb") for row in range(ROWS)]
+        nudges = [f"v({side})={NUDGE}" for side in sides]
+        lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]
+    lines.append(f".param tstop={(sequence.now + 1e-6) * 1e6:.6g}u ramp={RAMP * 1e6:.6g}u "
+                 f"ibias={sequence.bias * 1e9:.6g}n")
+    windows = dict(sequence.windows)
     if cycles := sequence.power_cycles:
-        lines.append(f".param power_from={cycles[0].start * 1e6:.6g}u "
-                     f"power_to={(cycles[-1].start + EVAL_PERIOD) * 1e6:.6g}u")
+        windows["power"] = (cycles[0].start, cycles[-1].start + cycles[-1].timing.period)
+    for window, (start, end) in sorted(windows.items()):
+        lines.append(f".param {window}_from={start * 1e6:.6g}u {window}_to={end * 1e6:.6g}u")
     return "\n".join(lines) + "\n"
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import figures  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
-from spice_run import BenchError, environment_of, ngspice  # noqa: E402
+from measure import MeasureError, figure, read_wrdata  # noqa: E402
+from spice_run import BenchError, cpu_seconds, environment_of, ngspice  # noqa: E402
 from stimulus import SEQUENCES  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -33,7 +33,7 @@ def main():
     except (BenchError, MeasureError, ValueError) as error:
         print(f"testmode_bench: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    print("\n".join(lines + [figure("cpu_s", cpu_seconds())]))
     return 0
 
 

@@ -56,7 +56,7 @@ xbuf_act15 ACT15 ACT_SRC VACT 0 sg13g2_buf_1
 .ic v(xarray.xrow12.q)=0.3 v(xarray.xrow13.q)=0.3 v(xarray.xrow14.q)=0.3 v(xarray.xrow15.q)=0.3
 
 * CORE
-xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB EVAL_N EVAL VDD 0 core
+xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB EVAL_N EVAL 0 VDD VDD 0 core
 xwire_vout VOUT 0 cparasitic c=20f
 xwire_ibias IBIAS 0 cparasitic c=50f
 

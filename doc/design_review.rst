@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the column was reviewed three times. The first round, before design work, was done by reading and
+The plan of the column was reviewed four times. The first round, before design work, was done by reading and
 hand calculation only. The second round read the first cut's netlists and waveforms and added runs at crossing
 corners. The third round read the whole built column (CI on a clean clone, netlists, the extracted core and
 waveforms) with trial decks of its own, and then the plan's new parts: mixed-signal benches, the drawn row array and
-the power-down and low-rate modes. Each case below failed the plan or the design as it then stood. The table gives
+the power-down and low-rate modes. The fourth round read the mixed-signal column and the rewritten modes before
+they were built. Each case below failed the plan or the design as it then stood. The table gives
 the fix we took and the test or run that now covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -198,8 +199,10 @@ the fix we took and the test or run that now covers it. Where the covering part 
      - logic_spice prints the synthesised netlist's supply current over whole evaluation cycles at every corner, and
        the column bench adds it to its own analog supply. The stand-in output buffers draw from a supply of their
        own.
-     - column bench (row ``power``): 3.161 uW at tt, of which the logic is 0.037 uW, in the CI run named in the
-       README (extracted core, the logic's share from its transistors). The sleep-current part waits for the power-down mode (``powerdown`` in ``signoff/pending``).
+     - column bench (row ``power``), with the logic's share from its transistors; powerdown bench (rows
+       ``sleep_current`` and ``sleep_logic_corners``), which runs column_ctrl alone as transistors held in
+       power-down beside the co-simulated column, and logic_spice, which holds PD at its end and prints the logic's
+       current asleep as well. Figures in the CI run named in the README.
    * - The Cf trim was fitted against bare row units. Drawn row units with the column line over their plates pick
        up their own share of coupling, which adds to Cu: a third of Cf's share breaks ``lsb_typical`` and
        ``mismatch_gain``.
@@ -219,10 +222,52 @@ the fix we took and the test or run that now covers it. Where the covering part 
    * - In power-down the second stage keeps running. Pulling NB to VSS stops the tail and the sinks, but nothing
        drives X, so XM2 keeps sourcing about 1.5 uA into VOUT and the park switch.
      - high
-     - In power-down small PMOS switches pull X and D to VDD, as well as NB to VSS.
-     - not built yet: the power-down mode is not built (``powerdown`` in ``signoff/pending``).
+     - In power-down minimum-size PMOS switches pull X and D to VDD, an NMOS pulls NB to VSS, a PMOS in series cuts
+       IBIAS's diode branch, and a transmission gate parks VOUT at VCM. X's switch adds its drain to C1 and costs
+       0.1 to 0.3 degrees of phase margin.
+     - powerdown bench at every corner (rows ``sleep_current``, ``sleep_current_analog``, ``sleep_parked``); the
+       planted fault ``x_pullup_awake`` leaves X's pull-up out in ``spice/ota.sp`` and ``layout/core.py`` and is
+       caught by ``sleep_current``.
    * - The model knows neither power-down nor the scaled bias, so a chip simulation at IBIAS/4 reads settled on the
        model 2 to 3 us after t0 and tens of millivolts off on silicon.
      - medium
-     - The model takes PD and a bias scale, with tau and slew from block runs at that bias.
-     - not built yet: waits for both modes (``model_modes`` in ``signoff/pending``).
+     - The model takes PD and a bias scale, with tau, slew, the reset return and the wake time from block runs at
+       IBIAS and IBIAS/4, interpolated in between.
+     - model bench: one count sweep at each bias against the transistor column (row ``model_agreement`` takes the
+       worse); logic bench with PD's cases on the model and column_ctrl together (row ``logic_bench``).
+   * - The logic's leakage sets the sleep current: 31 nA at tt and 0.56 uA at ff_hot over evaluation cycles, so a
+       bound at every corner can't be met whatever the analog does.
+     - medium
+     - The sleep current is bounded at tt (50 nA, the analog share 10 nA) and printed at every corner with both
+       shares.
+     - powerdown bench: rows ``sleep_current`` and ``sleep_current_analog`` at tt, and ``sleep_current_corners``,
+       ``sleep_analog_corners`` and ``sleep_logic_corners`` printed at every corner.
+   * - The power-down latch races its own enable. A latch with D = PD and enable (not EVAL or not PD) closes on the
+       PD edge that changes its data, and when the data wins the column parks VOUT before the ADC holds.
+     - high
+     - The latch is open while EVAL is low only, with D = PD and not TEST, cleared by RST_N, and the sleep line is
+       its output AND PD AND not TEST. The kit's latch with a clear is placed by name, because synthesis folded the
+       clear into the enable (note "Power-down latch with its clear folded into the enable"). PD is a false path in the
+       flow's constraints, and so is TEST through the open latch.
+     - RTL bench (``make rtl-test``): PD against EVAL and TEST in every order; powerdown bench: PD rising in the
+       middle of an evaluation (row ``sleep_entry``); flow rows ``flow_setup`` and ``flow_hold``.
+   * - Wake and reset return were taken at full bias only. At IBIAS/4 the bias line, Cc's charge from sleep and the
+       reset loop all take about four times as long.
+     - medium
+     - The low-rate bench sleeps and wakes once at IBIAS/4. The model takes the wake time and the reset return per
+       bias, as it takes tau and slew.
+     - lowrate bench (rows ``quarter_count_errors``, which counts the wake evaluation, and
+       ``quarter_bias_wake_time``); model bench at both biases.
+   * - Rz times gm2 can't be printed on the extracted core, whose devices are renumbered.
+     - low
+     - The ota bench, which runs the schematic ota and rz_bias, prints Rz times gm2 at each bias.
+     - ota bench: rows ``replica_ratio``, ``replica_ratio_half`` and ``replica_ratio_quarter`` with MZ2 and the
+       same three with MZ1 alone (test mode).
+   * - A sleep window with ACT running measures the chip's ACT charge, about 1 nA a raised row at 100 kHz, and not
+       the column's sleep current.
+     - low
+     - The sleep current is taken with EVAL, ACT and CLK idle. A second stretch runs EVAL and ACT asleep and its
+       current is printed apart.
+     - powerdown bench: ``sleep_current`` from 50 to 70 us into the sleep with every input idle;
+       ``asleep_running`` with EVAL and every ACT line running, and ``sleep_parked`` and ``sleep_weights`` across
+       both stretches.

@@ -26,6 +26,14 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -min 1 $data_inputs
 set_input_delay -clock clk -max 5 $data_inputs
 
+# POWER-DOWN
+# PD comes from the chip's power control with no relation to either clock, and TEST moves only in
+# the long reset phases, far from EVAL's edges. Neither is timed into the power-down latch, where
+# STA would otherwise let a TEST edge borrow through the open latch from EVAL's fall to the next
+# clk edge.
+set_false_path -from [get_ports pd]
+set_false_path -from [get_ports test] -through [get_pins pd_latch/D]
+
 # OUTPUTS
 # Wordlines and analog switches have no register behind them. They are given 10 ns of the cycle.
 set_load 0.02 [all_outputs]

@@ -133,7 +133,9 @@ hwire("m2", nb_a, 0.0, msb.right)
 # ROW B: MIRROR TOPS, INPUT PAIR, RESET SWITCH NMOS
 ROW_B = 3.7
 mrst = nmos(0.0, ROW_B, 4, 1, 1, ["R1", "VRZ"], {"R1": ("d", 0), "VRZ": ("u", 0)}, [("NB", [0], "t", [0], 0)])
-mb0 = nmos(2.5, ROW_B, 1, 0.5, 1, ["NB", "IBIAS"], {"NB": ("d", 0), "IBIAS": ("u", 0)}, [("IBIAS", [0], "t", [0], 0)])
+mb0 = nmos(2.5, ROW_B, 1, 0.5, 1, ["NB", "IB"], {"NB": ("d", 0), "IB": ("u", 0)}, [("IB", [0], "t", [0], 0)])
+msnb = nmos(4.55, ROW_B, 0.3, 0.13, 1, ["NB", "VSS"], {"NB": ("d", 0), "VSS": vss_route},
+            [("SLEEP", [0], "t", [0], 0)])
 mb1t = nmos(5.9, ROW_B, 4, 1, 1, ["NB1", "NB"], {"NB1": ("d", 0), "NB": ("u", 0)}, [("NB", [0], "t", [0], 0)])
 mtn = nmos(8.5, ROW_B, 0.3, 0.13, 1, ["VRZ", "VRZ2"], {"VRZ": ("d", 0), "VRZ2": ("u", 0)},
            [("TESTB", [0], "t", [0], 0)])
@@ -149,6 +151,8 @@ pair = nmos(32.5, ROW_B, 20, 2, 4, ["X", "TAIL", "D", "TAIL", "X"], {"X": ("u", 
             [("COL", [1, 2], "t", [1, 3], 0.2), ("VCM", [0, 3], "b", [2], 0.2)])
 mn = nmos(44.0, ROW_B, 0.3, 0.13, 1, ["COL", "VOUT"], {"COL": ("d", 0), "VOUT": ("d", 1)}, [("RST", [0], "t", [0], 0)])
 mnd = nmos(45.6, ROW_B, 0.15, 0.13, 1, ["COL", "COL"], {"COL": ("d", 0)}, [("RSTB", [0], "t", [0], 0)])
+mparkn = nmos(47.9, ROW_B, 0.3, 0.13, 1, ["VOUT", "VCM"], {"VOUT": ("d", 1), "VCM": ("d", 0)},
+              [("SLEEP", [0], "t", [0], 0)])
 nb_b = mst.at("gate:NB")
 hwire("m2", nb_b, 0.0, mst.right)
 
@@ -156,6 +160,8 @@ hwire("m2", nb_b, 0.0, mst.right)
 ROW_P = 12.4
 TIE_VDD = 15.35
 vdd_route = ("tap", TIE_VDD)
+msib = pmos(2.6, ROW_P, 1, 0.13, 1, ["IBIAS", "IB"], {"IBIAS": ("d", 0), "IB": ("d", 1)},
+            [("SLEEP", [0], "t", [0], 0)])
 mtp = pmos(8.0, ROW_P, 0.3, 0.13, 1, ["VRZ2", "VRZ"], {"VRZ2": ("d", 0), "VRZ": ("d", 1)}, [("TEST", [0], "t", [0], 0)])
 moff = pmos(9.5, ROW_P, 0.3, 0.13, 1, ["VRZ2", "VDD"], {"VRZ2": ("d", 0), "VDD": vdd_route},
             [("TESTB", [0], "t", [0], 0)])
@@ -168,9 +174,11 @@ m3 = pmos(33.2, ROW_P, 4, 2, 4, ["D", "VDD", "X", "VDD", "D"], {"D": ("d", 0), "
           [("D", [0, 1, 2, 3], "t", [0, 2, 4], 0)])
 mpd = pmos(43.7, ROW_P, 0.3, 0.13, 1, ["COL", "COL"], {"COL": ("d", 0)}, [("RST", [0], "t", [0], 0)])
 mp = pmos(45.2, ROW_P, 0.6, 0.13, 1, ["COL", "VOUT"], {"COL": ("d", 0), "VOUT": ("d", 1)}, [("RSTB", [0], "t", [0], 0)])
+mparkp = pmos(47.9, ROW_P, 0.6, 0.13, 1, ["VOUT", "VCM"], {"VOUT": ("d", 1), "VCM": ("d", 0)},
+              [("SLEEPB", [0], "t", [0], 0)])
 rect("psd", mr2.right, ROW_P - 0.3, m2.x, ROW_P + 1.3)  # one implant over XMR2 and XM2
 well_tie(7.6, 46.0, TIE_VDD)
-rect("nwell", 7.2, ROW_P - 0.31, 46.4, TIE_VDD + 0.56)
+rect("nwell", 2.29, ROW_P - 0.31, 49.02, TIE_VDD + 0.56)
 
 # NULLING RESISTOR ROW
 # MZ1 and MZ2 sit in a well of their own tied to X, XMRZ in one tied to A, all three
@@ -195,7 +203,7 @@ riser(28.5, [msb.reach("S1", 28.5), mst.reach("S1", 28.5)])
 
 # BIAS
 riser(4.7, [nb_a, mb0.reach("NB", 4.7), nb_b, mb1t.reach("NB", 4.7)])
-riser(3.3, [mb0.reach("gate:IBIAS", 3.3), mb0.reach("IBIAS", 3.3)])
+riser(3.3, [mb0.reach("gate:IB", 3.3), mb0.reach("IB", 3.3), msib.reach("IB", 3.3)])
 
 # METAL4 CHANNELS
 Y_COL = 4.6
@@ -263,7 +271,7 @@ test_y = mtp.reach("gate:TEST", 7.3)
 label("m2", "TEST", 7.3, test_y)
 
 # BIAS PORTS
-label("m3", "IBIAS", 3.3, 5.3)
+label("m2", "IBIAS", msib.strip_x[0], msib.at("IBIAS"))
 label("m3", "NB", 4.7, 6.0)
 label("m2", "VCM", pair.strip_x[2], pair.at("gate:VCM"))
 
@@ -275,8 +283,45 @@ label("m3", "RSTB", 46.7, 8.0)
 col_x = 44.2
 riser(col_x, [mn.reach("COL", mnd.strip_x[1]), pair.reach("gate:COL", 44.3), mpd.reach("COL", mp.strip_x[0])], Y_COL)
 vout_x = 47.4
-riser(vout_x, [mn.reach("VOUT", 47.5), mp.reach("VOUT", 47.5)], Y_VOUT)
+riser(vout_x, [mn.reach("VOUT", mparkn.strip_x[0]), mp.reach("VOUT", mparkp.strip_x[0])], Y_VOUT)
 label("m3", "VOUT", vout_x, 8.0)
+
+# SLEEP SWITCHES
+# SLEEP crosses the core on Metal4 below the first-stage risers and SLEEPB above the mirror, so
+# neither runs along X.
+Y_SLEEP = 9.6
+Y_SLEEPB = 14.5
+sleep_x = 2.1
+park_gate_x = 48.3
+riser(sleep_x, [msnb.reach("gate:SLEEP", sleep_x), msib.reach("gate:SLEEP", sleep_x)], Y_SLEEP)
+riser(park_gate_x, [mparkn.reach("gate:SLEEP", park_gate_x)], Y_SLEEP)
+hwire("m4", Y_SLEEP, sleep_x, park_gate_x)
+label("m3", "SLEEP", sleep_x, 7.0)
+
+# D's pull-up lands on the mirror's gate contact below it.
+msd = pmos(33.2, 14.2, 0.15, 0.13, 1, ["D", "VDD"], {"D": ("tap", m3.at("gate:D")), "VDD": vdd_route},
+           [("SLEEPB", [0], "t", [0], 0)])
+rect("psd", msd.x - 0.18, ROW_P + 1.2, msd.right + 0.18, msd.y)  # joins the mirror's implant
+riser(msd.strip_x[0], [msd.at("gate:SLEEPB")], Y_SLEEPB)
+riser(park_gate_x, [mparkp.reach("gate:SLEEPB", park_gate_x)], Y_SLEEPB)
+hwire("m4", Y_SLEEPB, msd.strip_x[0], park_gate_x)
+label("m3", "SLEEPB", park_gate_x, 14.0)
+
+# X's pull-up has the minimum size, because its drain counts in C1. Its strip rises straight to
+# XM2's gate track and its gate bar lies below it, so X gets no wire of its own.
+msx = pmos(31.93, ROW_P, 0.15, 0.13, 1, ["VDD", "X"], {"VDD": vdd_route, "X": ("tap", m2.at("gate:X"))},
+           [("SLEEPB", [0], "b", [0], 0.05)])
+rect("psd", m2.right, ROW_P - 0.3, m3.x, ROW_P + 1.3)  # one implant from XM2 to the mirror
+via("via1", msx.strip_x[1], m2.at("gate:X"))
+riser(31.0, [msx.reach("gate:SLEEPB", 31.0)], Y_SLEEPB)
+hwire("m4", Y_SLEEPB, 31.0, msd.strip_x[0])
+
+# PARK SWITCH
+Y_VCM = 2.25
+vcm_x, park_vcm_x = 40.5, 49.1
+riser(vcm_x, [pair.reach("gate:VCM", vcm_x)], Y_VCM)
+riser(park_vcm_x, [mparkn.reach("VCM", park_vcm_x), mparkp.reach("VCM", park_vcm_x)], Y_VCM)
+hwire("m4", Y_VCM, vcm_x, park_vcm_x)
 
 # FEEDBACK CAPACITOR ARRAY
 # Units of 2 x 2 um, rows 1 to 6 and columns 1 to 8, inside a ring of dummies. Every um of COL

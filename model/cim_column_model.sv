@@ -1,23 +1,33 @@
 // Real-number model of the Tansum column around its own control logic.
 `timescale 1ns / 1ps
 
-// The defaults are the model bench's figures at the typical corner.
+// The defaults are the model bench's figures at the typical corner. The time parameters are
+// given at full bias and at IBIAS/4, and BIAS_SCALE (IBIAS against its nominal 250 nA) picks a
+// point between: time constants are interpolated linearly in 1/BIAS_SCALE, the slew rate linearly
+// in BIAS_SCALE. The values at IBIAS/4 come from the model bench's block runs at that bias; until
+// it gives them they default to the full-bias ones scaled by four.
 module cim_column_model #(
-  parameter real    GAIN        = 1.0035,   // closed-loop gain against VDD/48 per count
-  parameter real    OFFSET      = 1.32e-3,  // V, output at count 0 less VCM
-  parameter real    TAU         = 48.6e-9,  // s, evaluation settling after the slew
-  parameter real    SLEW        = 0.86e6,   // V/s
-  parameter real    RESET_TAU   = 194e-9,   // s, return to VCM + OFFSET after EVAL falls
-  parameter real    VRZ         = 0.457,    // V, in test mode
-  parameter real    NB          = 0.281,    // V
-  parameter real    VRZ_SHIFT   = 0.457,    // V, VRZ follower
-  parameter real    NB_SHIFT    = 0.480,    // V, NB follower
-  parameter real    TPIN_IDLE   = 0.0,      // V, TPIN while the mux is off
-  parameter real    NOISE_RMS   = 386e-6,   // V, frozen at each evaluation
-  parameter bit     NOISE_ON    = 1'b1,
-  parameter integer SEED        = 1,
-  parameter [15:0]  POWER_UP    = 16'h0000, // weights before the first write
-  parameter real    UPDATE      = 2.0       // ns between output updates
+  parameter real    GAIN              = 1.0035,         // closed-loop gain against VDD/48 per count
+  parameter real    OFFSET            = 1.32e-3,        // V, output at count 0 less VCM
+  parameter real    TAU               = 48.6e-9,        // s, evaluation settling after the slew
+  parameter real    SLEW              = 0.86e6,         // V/s
+  parameter real    RESET_TAU         = 194e-9,         // s, return to VCM + OFFSET after EVAL falls
+  parameter real    WAKE              = 1.5e-6,         // s, from sleep falling until t0 reads right (estimate)
+  parameter real    TAU_QUARTER       = 4.0 * TAU,
+  parameter real    SLEW_QUARTER      = SLEW / 4.0,
+  parameter real    RESET_TAU_QUARTER = 4.0 * RESET_TAU,
+  parameter real    WAKE_QUARTER      = 4.0 * WAKE,
+  parameter real    BIAS_SCALE        = 1.0,
+  parameter real    VRZ               = 0.457,          // V, in test mode
+  parameter real    NB                = 0.281,          // V
+  parameter real    VRZ_SHIFT         = 0.457,          // V, VRZ follower
+  parameter real    NB_SHIFT          = 0.480,          // V, NB follower
+  parameter real    TPIN_IDLE         = 0.0,            // V, TPIN while the mux is off
+  parameter real    NOISE_RMS         = 386e-6,         // V, frozen at each evaluation
+  parameter bit     NOISE_ON          = 1'b1,
+  parameter integer SEED              = 1,
+  parameter [15:0]  POWER_UP          = 16'h0000,       // weights before the first write
+  parameter real    UPDATE            = 2.0             // ns between output updates
 ) (
   input  logic        CLK,
   input  logic        EVAL,
@@ -27,6 +37,7 @@ module cim_column_model #(
   input  logic        WDATA,
   input  logic        WE,
   input  logic        TEST,
+  input  logic        PD = 1'b0,   // a chip simulation that leaves it open runs awake
   output logic        TDONE,
   input  real         VDD,
   input  real         VCM,
@@ -36,9 +47,20 @@ module cim_column_model #(
 
   localparam real UNITS_FEEDBACK = 48.0;
 
+  // BIAS
+  if (BIAS_SCALE < 0.25 || BIAS_SCALE > 1.0) begin : bias_scale_out_of_range
+    $error("BIAS_SCALE must lie between 0.25 and 1");
+  end
+
+  localparam real TOWARDS_QUARTER   = (1.0 / BIAS_SCALE - 1.0) / 3.0;   // 0 at full bias, 1 at IBIAS/4
+  localparam real TAU_AT_BIAS       = TAU + (TAU_QUARTER - TAU) * TOWARDS_QUARTER;
+  localparam real RESET_TAU_AT_BIAS = RESET_TAU + (RESET_TAU_QUARTER - RESET_TAU) * TOWARDS_QUARTER;
+  localparam real WAKE_AT_BIAS      = WAKE + (WAKE_QUARTER - WAKE) * TOWARDS_QUARTER;
+  localparam real SLEW_AT_BIAS      = SLEW + (SLEW_QUARTER - SLEW) * (1.0 - BIAS_SCALE) / 0.75;
+
   // CONTROL
   wire [15:0] wl;
-  wire        pre_n, wen, din, rst, rstb, testb, inject;
+  wire        pre_n, wen, din, rst, rstb, testb, inject, sleep;
   wire [3:0]  sel, selb;
 
   column_ctrl control (
@@ -50,6 +72,7 @@ module cim_column_model #(
     .waddr (WADDR),
     .wdata (WDATA),
     .act0  (ACT[0]),
+    .pd    (PD),
     .wl    (wl),
     .pre_n (pre_n),
     .wen   (wen),
@@ -60,7 +83,9 @@ module cim_column_model #(
     .selb  (selb),
     .testb (testb),
     .inj   (inject),
-    .tdone (TDONE)
+    .tdone (TDONE),
+    .sleep (sleep),
+    .sleepb ()
   );
 
   // WEIGHTS
@@ -92,8 +117,17 @@ module cim_column_model #(
   real    segment_start = 0.0;
   real    segment_from = 0.0;
   bit     segment_slews = 1'b0;
-  real    segment_tau = RESET_TAU;
+  real    segment_tau = RESET_TAU_AT_BIAS;
   bit     phase_evaluate = 1'b0;
+
+  // POWER-DOWN
+  // An evaluation whose t0 comes while the column sleeps or before the wake has ended reads
+  // VCM + OFFSET whatever its count, as the transistors do: their loop is not back when the
+  // plates move, so the charge is lost. A wake inside an evaluation loses it too, because the
+  // reset switch opens at the wake and Cf keeps what the waking loop left on it.
+  bit     asleep = 1'b0;
+  real    wake_end = 0.0;
+  bit     evaluation_lost = 1'b0;
 
   function automatic real seconds();
     seconds = $realtime * 1e-9;
@@ -103,19 +137,25 @@ module cim_column_model #(
     real linear_end;
     if (elapsed <= 0.0)
       remaining = step;
-    else if (!slews || step <= SLEW * tau)
+    else if (!slews || step <= SLEW_AT_BIAS * tau)
       remaining = step * $exp(-elapsed / tau);
     else begin
-      linear_end = (step - SLEW * tau) / SLEW;
+      linear_end = (step - SLEW_AT_BIAS * tau) / SLEW_AT_BIAS;
       if (elapsed < linear_end)
-        remaining = step - SLEW * elapsed;
+        remaining = step - SLEW_AT_BIAS * elapsed;
       else
-        remaining = SLEW * tau * $exp(-(elapsed - linear_end) / tau);
+        remaining = SLEW_AT_BIAS * tau * $exp(-(elapsed - linear_end) / tau);
     end
   endfunction
 
+  function automatic bit counting();
+    counting = phase_evaluate && !asleep && !evaluation_lost;
+  endfunction
+
   function automatic real final_level();
-    if (phase_evaluate)
+    if (asleep)
+      final_level = VCM;
+    else if (counting())
       final_level = VCM + OFFSET + noise - count * GAIN * VDD / UNITS_FEEDBACK;
     else
       final_level = VCM + OFFSET;
@@ -134,8 +174,8 @@ module cim_column_model #(
   task automatic start_segment(input real present);
     segment_from  = present;
     segment_start = seconds();
-    segment_slews = phase_evaluate;
-    segment_tau   = phase_evaluate ? TAU : RESET_TAU;
+    segment_slews = counting();
+    segment_tau   = counting() ? TAU_AT_BIAS : RESET_TAU_AT_BIAS;
     VOUT          = present;
   endtask
 
@@ -143,9 +183,10 @@ module cim_column_model #(
   real present_level;
 
   always @(EVAL) begin
-    present_level = level_now();
-    phase_evaluate = EVAL === 1'b1;
-    count          = 0;
+    present_level   = level_now();
+    phase_evaluate  = EVAL === 1'b1;
+    count           = 0;
+    evaluation_lost = 1'b0;
     if (phase_evaluate) begin
       raised_at_release = raised_plates(weights, ACT, inject);
       noise             = NOISE_ON ? NOISE_RMS * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0;
@@ -157,8 +198,23 @@ module cim_column_model #(
     if (phase_evaluate && raised_plates(weights, ACT, inject) - raised_at_release != count) begin
       present_level = level_now();
       count         = raised_plates(weights, ACT, inject) - raised_at_release;
+      if (asleep || seconds() < wake_end)
+        evaluation_lost = 1'b1;
       start_segment(present_level);
     end
+  end
+
+  // Parked at VCM through the switch while asleep. The park and the wake follow the reset
+  // loop's time constant, the nearest figure measured.
+  always @(sleep) begin
+    present_level = level_now();
+    if (asleep && sleep !== 1'b1) begin
+      wake_end = seconds() + WAKE_AT_BIAS;
+      if (phase_evaluate)
+        evaluation_lost = 1'b1;
+    end
+    asleep = sleep === 1'b1;
+    start_segment(present_level);
   end
 
   // OUTPUTS

@@ -4,18 +4,24 @@
 module cim_column_model_tb;
 
   // MODEL
-  parameter real    GAIN      = 1.0;
-  parameter real    OFFSET    = 0.0;
-  parameter real    TAU       = 80e-9;
-  parameter real    SLEW      = 0.95e6;
-  parameter real    RESET_TAU = 100e-9;
-  parameter real    VRZ       = 0.25;
-  parameter real    NB        = 0.5;
-  parameter real    VRZ_SHIFT = 0.48;
-  parameter real    NB_SHIFT  = 0.45;
-  parameter real    NOISE_RMS = 0.0;
-  parameter bit     NOISE_ON  = 1'b0;
-  parameter integer SEED      = 1;
+  parameter real    GAIN              = 1.0;
+  parameter real    OFFSET            = 0.0;
+  parameter real    TAU               = 80e-9;
+  parameter real    SLEW              = 0.95e6;
+  parameter real    RESET_TAU         = 100e-9;
+  parameter real    WAKE              = 1.5e-6;
+  parameter real    TAU_QUARTER       = 4.0 * TAU;
+  parameter real    SLEW_QUARTER      = SLEW / 4.0;
+  parameter real    RESET_TAU_QUARTER = 4.0 * RESET_TAU;
+  parameter real    WAKE_QUARTER      = 4.0 * WAKE;
+  parameter real    BIAS_SCALE        = 1.0;
+  parameter real    VRZ               = 0.25;
+  parameter real    NB                = 0.5;
+  parameter real    VRZ_SHIFT         = 0.48;
+  parameter real    NB_SHIFT          = 0.45;
+  parameter real    NOISE_RMS         = 0.0;
+  parameter bit     NOISE_ON          = 1'b0;
+  parameter integer SEED              = 1;
 
   // SUPPLY AND TIMING (V, ns)
   parameter real VDD_LEVEL   = 1.2;
@@ -37,13 +43,16 @@ module cim_column_model_tb;
   logic        WDATA = 1'b0;
   logic        WE = 1'b0;
   logic        TEST = 1'b0;
+  logic        PD = 1'b0;
   logic        TDONE;
   real         VDD = 0.0;
   real         VCM = 0.0;
   real         VOUT, TPIN;
 
   cim_column_model #(
-    .GAIN(GAIN), .OFFSET(OFFSET), .TAU(TAU), .SLEW(SLEW), .RESET_TAU(RESET_TAU),
+    .GAIN(GAIN), .OFFSET(OFFSET), .TAU(TAU), .SLEW(SLEW), .RESET_TAU(RESET_TAU), .WAKE(WAKE),
+    .TAU_QUARTER(TAU_QUARTER), .SLEW_QUARTER(SLEW_QUARTER), .RESET_TAU_QUARTER(RESET_TAU_QUARTER),
+    .WAKE_QUARTER(WAKE_QUARTER), .BIAS_SCALE(BIAS_SCALE),
     .VRZ(VRZ), .NB(NB), .VRZ_SHIFT(VRZ_SHIFT), .NB_SHIFT(NB_SHIFT),
     .NOISE_RMS(NOISE_RMS), .NOISE_ON(NOISE_ON), .SEED(SEED)
   ) dut (.*);

@@ -1,4 +1,4 @@
-// Row decoder, write timing, reset switch, test mux decode and test sequencer of the Tansum column.
+// Row decoder, write timing, reset switch, test mux decode, test sequencer and power-down of the Tansum column.
 module column_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -8,6 +8,7 @@ module column_ctrl (
   input  logic [3:0]  waddr,
   input  logic        wdata,
   input  logic        act0,
+  input  logic        pd,
   output logic [15:0] wl,
   output logic        pre_n,
   output logic        wen,
@@ -18,7 +19,9 @@ module column_ctrl (
   output logic [3:0]  selb,
   output logic        testb,
   output logic        inj,
-  output logic        tdone
+  output logic        tdone,
+  output logic        sleep,
+  output logic        sleepb
 );
 
   // TEST SEQUENCER
@@ -94,8 +97,36 @@ module column_ctrl (
       mux_step = 2'd0;
   end
 
+  // POWER-DOWN
+  // The latch is open only while EVAL is low, so PD rising in an evaluation waits for EVAL's
+  // fall and the evaluation is held normally. PD must never reach the latch's enable: one
+  // opened by ~eval | ~pd takes new data and closes on the same PD edge, and when the data
+  // wins the column sleeps before the ADC holds.
+  logic pd_request;
+  logic pd_latched;
+
+  assign pd_request = pd & ~test;
+
+  // The kit's latch with its clear is placed by name, because read_slang folds a latch's
+  // clear into its enable, where RST_N would race the latch the same way.
+`ifdef SYNTHESIS
+  sg13g2_dllrq_1 pd_latch (.D(pd_request), .GATE_N(eval), .RESET_B(rst_n), .Q(pd_latched));
+`else
+  always_latch begin
+    if (!rst_n)
+      pd_latched <= 1'b0;
+    else if (!eval)
+      pd_latched <= pd_request;
+  end
+`endif
+
+  // PD falling, or TEST rising, wakes the column at once without waiting for the latch.
+  assign sleep  = pd_latched & pd_request;
+  assign sleepb = ~sleep;
+
   // WRITE PORT
   logic       write_cycle;
+  logic       write_enable;
   logic [3:0] row;
   logic       data;
 
@@ -111,15 +142,17 @@ module column_ctrl (
       row         <= next_row[3:0];
       data        <= step == THERMOMETER;
     end else begin
-      write_cycle <= we & ~eval;
+      write_cycle <= we & ~eval & ~sleep;
       row         <= waddr;
       data        <= wdata;
     end
   end
 
-  assign pre_n = write_cycle;
-  assign wen   = write_cycle;
-  assign din   = data;
+  // A write cycle that sleep meets is cut off at once.
+  assign write_enable = write_cycle & ~sleep;
+  assign pre_n        = write_enable;
+  assign wen          = write_enable;
+  assign din          = data;
 
   // WORDLINES
   // Predecode two bits with the write enable and two without. Each row's own gate
@@ -129,7 +162,7 @@ module column_ctrl (
   logic [3:0] low_select_n;
   logic [3:0] high_select_n;
 
-  assign row_enable = write_cycle & ~eval;
+  assign row_enable = write_enable & ~eval;
 
   for (genvar i = 0; i < 4; i++) begin : gen_select
     assign low_select_n[i]  = ~(row_enable && row[1:0] == i);
@@ -146,9 +179,10 @@ module column_ctrl (
   end
 
   // RESET SWITCH
-  // No register on this path, because clk idles through an evaluation.
-  assign rst  = ~eval;
-  assign rstb = eval;
+  // No register on this path, because clk idles through an evaluation. Asleep, the switch
+  // stays closed whatever EVAL does.
+  assign rst  = ~eval | sleep;
+  assign rstb = ~rst;
 
   // TEST MUX AND INJECTION
   assign sel   = test ? 4'b0001 << mux_step : 4'b0000;

@@ -123,3 +123,9 @@ def test_deck_fails_on_a_missing_or_circular_include(tmp_path, inner):
 def test_failed_simulator_fails(tmp_path):
     with pytest.raises(spice_run.BenchError):
         spice_run.run(["false"], tmp_path, "false.log")
+
+
+def test_cpu_seconds_count_a_finished_child():
+    before = spice_run.cpu_seconds()
+    spice_run.subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    assert spice_run.cpu_seconds() > before

@@ -3,6 +3,8 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 import stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,9 +46,10 @@ def test_benches_without_logic_drive_both_reset_phases():
     assert "xinv_eval EVAL_N EVAL" in text
 
 
-def test_column_bench_lists_every_cell_of_the_logic():
+@pytest.mark.parametrize("bench", ["column", "powerdown", "lowrate"])
+def test_logic_benches_list_every_cell_of_the_logic(bench):
     config = tomllib.loads((ROOT / "signoff" / "column.toml").read_text())
-    listed = next(bench for bench in config["bench"] if bench["name"] == "column")["cell"]
+    listed = next(entry for entry in config["bench"] if entry["name"] == bench)["cell"]
     netlist = (ROOT / "build" / "logic" / "column_ctrl.sp").read_text()
     used = set(re.findall(r"\b(sg13g2_\w+)\s*$", netlist, flags=re.M))
     assert used and used <= set(listed)

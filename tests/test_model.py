@@ -287,3 +287,29 @@ def test_model_resets_and_drives_the_pin(tmp_path):
     assert found["pin_vout"] == pytest.approx(found["held"], abs=1e-12)
     # plates raised before EVAL rises move no charge
     assert found["unstored"] == pytest.approx(0.75 - 2 * LSB, abs=1e-7)
+
+
+def test_sequence_sleeps_and_wakes_at_the_stretched_timing():
+    run = model_bench.sequence([0, 1, 16], sleep=True, timing=stimulus.LOW_RATE, bias=stimulus.IBIAS / 4)
+    wake = run.evaluations[-1]
+    assert (wake.kind, wake.expected) == ("wake", 16)
+    assert wake.start - run.wake == pytest.approx(40e-6)
+    rises = [time for time, level in run.timeline.changes["PD"] if level]
+    assert rises == [pytest.approx(run.evaluations[2].start + 40e-6)]
+    text = model_bench.sources(run, 5e-9)
+    assert "ibias=62.5n" in text
+    assert "xinv_pd PD_N PD VBENCH 0 sg13g2_inv_1" in text
+
+
+def test_model_parameters_take_each_bias_from_its_block_run():
+    full = {"gain": 1.003, "offset": 1e-3, "vcm": 0.75, "tau": 50e-9, "slew": 0.9e6, "reset_tau": 0.2e-6, "wake": 1e-6}
+    quarter = {"gain": 1.004, "offset": 2e-3, "vcm": 0.75, "tau": 0.2e-6, "slew": 0.22e6, "reset_tau": 0.8e-6,
+               "wake": 4e-6}
+    shifts = {"vrz_shift_mv": 457.0, "nb_shift_mv": 480.0}
+    found = model_bench.model_parameters({"full": full, "quarter": quarter}, shifts, 0.46, 0.28, {"output_uv": 386.0},
+                                         VDD, 0.75, stimulus.LOW_RATE, 0.25)
+    assert (found["TAU"], found["TAU_QUARTER"]) == (50e-9, 0.2e-6)
+    assert (found["WAKE"], found["WAKE_QUARTER"]) == (1e-6, 4e-6)
+    assert (found["SLEW"], found["SLEW_QUARTER"]) == (0.9e6, 0.22e6)
+    assert found["GAIN"] == 1.003 and found["BIAS_SCALE"] == 0.25
+    assert found["EVAL_PERIOD"] == pytest.approx(40000.0) and found["ACT_DELAY"] == pytest.approx(2000.0)
