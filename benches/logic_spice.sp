@@ -10,9 +10,9 @@ Tansum column_ctrl as transistors: writes into two rows, evaluations, reset swit
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vlogic VLOGIC 0 pwl(0 0 {ramp} {vdd})
 * The bench's input drivers stand on a supply that is up from t = 0, so they hold column_ctrl's inputs low while its
-* own supply ramps. Ramped with the rest, the CLK driver, whose output carries every flip-flop's clock pin, sat in
-* subthreshold with its inner node at a few hundred nanovolts, and the run stopped there 77 ns into the ramp at
-* ss_cold with "timestep too small".
+* own supply ramps. With the drivers ramped too, the run stopped 77 ns into the ramp at ss_cold with "timestep too
+* small" at the CLK driver, whose output carries every flip-flop's clock pin; on a steady supply it runs through at
+* the configuration's 1e-4 at every corner.
 vbench VBENCH 0 {vdd}
 vact VACT 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}

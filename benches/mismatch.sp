@@ -29,7 +29,9 @@ xwire_ibias IBIAS 0 cparasitic c=50f
 * LOADS
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 
-.tran 50n {tstop}
+* Steps of up to 200 ns, as in the long benches: a nominal run read the offset 0.03 mV lower than at 50 ns and
+* within 0.003 mV of the model bench's 5 ns block run, in two thirds of the CPU time.
+.tran 200n {tstop}
 
 .control
 set num_threads=1

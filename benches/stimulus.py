@@ -233,12 +233,11 @@ def mismatch_sequence():
 
 
 def testmode_normal_sequence():
-    """Normal-mode counts 0 to 16 with every weight written to one, the references of the test run. It runs beside
-    the test run, as a deck of its own from the supply ramp."""
+    """Normal-mode counts 0 to 16 with every cell powered up holding one, the references of the test run. It runs
+    beside the test run, as a deck of its own from the supply ramp, and writes nothing: the column bench shows the
+    write port, and the test run's sequencer writes every weight."""
     sequence = Sequence(start=6e-6)
     sequence.power_up()
-    sequence.write([(row, 1) for row in range(ROWS)])
-    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
     order = list(range(ROWS))
     for count in range(ROWS + 1):
         sequence.evaluate(order[:count], count, "count")
@@ -363,6 +362,7 @@ LOGIC_SPICE_ROWS = (0, 15)
 SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode": testmode_sequence,
              "testmode_normal": testmode_normal_sequence, "logic_spice": logic_spice_sequence,
              "powerdown": powerdown_sequence, "logic_modes": logic_modes_sequence}
+READ_ONES = {"testmode_normal"}    # benches with logic whose cells power up holding one and are never written
 LOGIC = {"column": True, "mismatch": False, "testmode": True, "testmode_normal": True, "logic_spice": True,
          "powerdown": True, "logic_modes": True}
 BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "testmode_normal": range(ROWS),
@@ -377,10 +377,10 @@ CELL_SIDE = {"column": "xdut.xarray.xrow{row}.{side}", "mismatch": "xarray.xrow{
 
 def sources(name):
     """The deck lines that drive a committed bench's inputs through kit buffers."""
-    return deck_sources(SEQUENCES[name](), name, BENCH_ROWS[name], LOGIC[name], CELL_SIDE[name])
+    return deck_sources(SEQUENCES[name](), name, BENCH_ROWS[name], LOGIC[name], CELL_SIDE[name], name in READ_ONES)
 
 
-def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None):
+def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None, ones=False):
     """A sequence as deck lines: a kit buffer on each input, the cells' power-up states when the deck holds the
     array (cell_side names a cell's side), the bias and the stop time, and the averaging windows."""
     line = sequence.timeline
@@ -395,10 +395,10 @@ def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None):
         lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
 
     # A small charge on one side of each cell at t = 0, with the supplies still at zero, decides how it powers up.
-    # The benches with logic write their weights; the mismatch bench reads the power-up states.
+    # The benches that write their weights start from seeded random states; the others read all ones.
     # Every bench holds the whole array, so every cell gets its state, driven or not.
     if cell_side:
-        states = power_up_states() if logic else [1] * ROWS
+        states = power_up_states() if logic and not ones else [1] * ROWS
         sides = [cell_side.format(row=row, side="q" if states[row] else "qb") for row in range(ROWS)]
         nudges = [f"v({side})={NUDGE}" for side in sides]
         lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from figures import held, of_kind  # noqa: E402
 from measure import MeasureError, inl_residuals, read_wrdata, value_at  # noqa: E402
+from model_figures import printed  # noqa: E402
 from stimulus import column_sequence  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
@@ -222,12 +223,39 @@ def noise_sweep(folder):
     return read_sweep(folder / "noise_eval.dat")
 
 
+def power_points(folder):
+    """Column power at the three operating points of one corner, from the column and lowrate commands' logs:
+    (rate in kHz, bias as a share of IBIAS, power in uW)."""
+    column = folder.parents[1] / "column" / folder.name / "command.log"
+    if not column.is_file() or not (folder / "command.log").is_file():
+        raise MeasureError(f"no command.log of the column or lowrate bench for {folder.name}")
+    full = printed(column.read_text(), ["power_uw"])["power_uw"]
+    scaled = printed((folder / "command.log").read_text(), ["half_power_uw", "quarter_power_uw"])
+    return [(100, 1.0, full), (100, 0.5, scaled["half_power_uw"]), (25, 0.25, scaled["quarter_power_uw"])]
+
+
+def plot_power(data):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (label, points) in data.items():
+        axes.plot(range(len(points)), [power for _, _, power in points], label=label, **marker_style(corner))
+    points = next(iter(data.values()))[1]
+    axes.set_xticks(range(len(points)))
+    axes.set_xticklabels([f"{rate} kHz, IBIAS{'' if bias == 1 else f'/{round(1 / bias)}'}" for rate, bias, _ in points])
+    axes.set_yscale("log")
+    axes.set_ylabel("column power (µW)")
+    axes.set_xlabel("evaluation rate and bias")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize="small")
+    return figure
+
+
 PLOTS = [
     ("transfer.png", "column", CORNERS, count_sweep, plot_transfer),
     ("inl.png", "column", CORNERS, count_sweep, plot_inl),
     ("settling.png", "column", ["tt"], settling, plot_settling),
     ("loop-gain.png", "loop", CORNERS, loop_sweeps, plot_loop),
     ("noise.png", "noise", CORNERS, noise_sweep, plot_noise),
+    ("power.png", "lowrate", CORNERS, power_points, plot_power),
 ]
 
 

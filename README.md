@@ -10,6 +10,8 @@ plate. A two-stage Miller charge amplifier reads the line through a feedback cap
 fitted to the drawn row units, so the output falls from VCM by VDD/48 per count. Its nulling resistor is an
 sg13_lv_pmos in triode whose gate comes from a replica of the second stage, so Rz stays a fixed multiple of 1/gm2 and
 the left-half-plane zero stays on the second pole across corners. A test mode lets the production tester write weights and read the column at TPIN.
+Between classifier frames PD puts the column to sleep with its weights kept, and because the replica holds Rz·gm2
+at any bias, the column also runs at IBIAS/2 and at IBIAS/4 with the evaluation rate scaled down (see Modes).
 
 ```
                  ACT[15:0]                         cf_array (47 Cu)
@@ -19,10 +21,11 @@ the left-half-plane zero stays on the second pole across corners. A test mode le
    BL, BLB     | cim_row   |---- COL ---------+                |
  +------------>|  x 16,    |                  |   +-------+    |
  | write_driver| inj_cap   |<-- INJ           +---| - ota |----+---- VOUT --> ADC (1 pF)
- |             +-----------+                    | +     |    |
+ |             +-----------+                    | +     |    |      | park switch to VCM asleep
  | column_ctrl (synthesised logic)          VCM --+-------+    +---- test_mux --> TPIN (2 pF)
- |   WL, PRE_N, WEN, DIN, RST, SEL, INJ                ^ VRZ, VRZ2
- +------------------------------------------     rz_bias (replica of the second stage)
+ |   WL, PRE_N, WEN, DIN, RST, SEL, INJ,               ^ VRZ, VRZ2
+ |   SLEEP, SLEEPB  <-- PD                       rz_bias (replica of the second stage)
+ +------------------------------------------
 ```
 
 ## Results
@@ -137,7 +140,7 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the core, the row array and the top level `cim_column`; `cf_array.sp` is written by `cf_array.py` |
-| `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode and test sequencer), its Yosys script and the writer of its SPICE netlist |
+| `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode, test sequencer and power-down latch), its Yosys script and the writer of its SPICE netlist |
 | `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
 | `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
 | `layout/` | `core.py` and `rows.py`, the klayout.db scripts that draw the core and the row array, `draw.py` with the drawing primitives they share, `plot.py`, and the own rule scripts in `rules/` |
@@ -213,14 +216,16 @@ The column and testmode benches simulate every analog block as transistors (the 
 column_ctrl's gate-level netlist (`build/logic/column_ctrl.v` with the kit's cell Verilog, compiled by `make` into
 `build/logic/column_ctrl_cosim.vvp`) in Icarus through d_cosim. `benches/column_ctrl_cosim.sp` stands in for the
 subcircuit column_ctrl: adc_bridge reads each input at half the supply, the wrapper `benches/column_ctrl_cosim.sv`
-hands one input and one output vector to the netlist, and dac_bridge drives each output at the corner's supply into
-a kit buffer, so the analog side sees a real gate's drive and edges. The buffers draw from a supply of their own,
-VDD_COSIM, which ramps with VDD. `make rtl-test` checks the wrapper against the RTL over 40,000 random steps,
-output by output in the SPICE port order. Icarus runs the cells without timing, so the wordline and the write
+hands one input vector and two output vectors to the netlist (ngspice's bridge to Icarus keeps 32 bits of a port,
+so SLEEP and SLEEPB have a vector of their own, note "Co-simulation hung with 34 outputs in one vector"), and
+dac_bridge drives each output at the corner's supply into a kit buffer, so the analog side sees a real gate's drive
+and edges. The buffers draw from a supply of their own, VDD_COSIM, which ramps with VDD. `make rtl-test` checks the
+wrapper against the RTL over 60,000 random steps with PD among the inputs, output by output in the SPICE port order. Icarus runs the cells without timing, so the wordline and the write
 registers change at the same instant in these benches. The real gates' order and drive are shown by the logic_spice
 deck inside the column command, which keeps the synthesised SPICE netlist as transistors and writes and reads both
-values in rows 0 and 15 of the extracted array at every corner (row `logic_weights`). It runs at a relative
-tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole array").
+values in rows 0 and 15 of the extracted array at every corner (row `logic_weights`), then holds PD with every
+input idle. Its bench drivers stand on a supply that is up from t = 0 (note "logic_spice stopped in the ramp with
+the whole array"), and it runs at the configuration's relative tolerance of 1e-4.
 
 Icarus draws nothing from VDD, so the column's power counts the logic from its transistors. The column command runs
 the logic_spice deck beside the column deck, at the same corner, and adds the logic's average supply current over

@@ -27,13 +27,19 @@ through at ss_cold, ff_hot and sf_hot (135 to 160 s), but the one at tt stopped 
 us, where five write inputs move at once, with "timestep too small" at the same CLK buffer node. That ramp was not
 taken.
 
-The cause was the bench's own driver, not column_ctrl. The failing node is the inner node of the kit buffer that
-drives CLK from the bench's pulse source, and that buffer sat on VBENCH, which ramped with VDD: in the first 100 ns
-its supply was below a threshold, its inner node held a few hundred nanovolts, and its output carries the clock pin
-of every flip-flop. In the column deck CLK goes into Icarus and drives no gate, so it never stopped there.
+The failing node is the inner node of the kit buffer that drives CLK from the bench's pulse source, and its output
+carries the clock pin of every flip-flop. With that buffer and the other bench drivers on a supply that is up from
+t = 0, holding column_ctrl's inputs low while its own supply ramps, copies of logic_spice ran through at 1e-4 at all
+five corners in 134 to 156 s, with the logic's power as at 1e-5 (0.0373 uW at tt, 0.0143 uW at ss_cold, 0.745 uW
+at ff_hot, 0.157 uW at sf_hot and 0.0447 uW at fs_cold), and so did the clean-clone CI run of commit b38b7d0.
 
-Fix: in logic_spice the bench's drivers stand on a supply that is up from t = 0 and hold column_ctrl's inputs low
-while column_ctrl's own supply ramps, and the deck runs at the configuration's 1e-4 again. Copies of the deck ran
-through at all five corners in 134 to 156 s, each alone beside four others on 8 cores, with the logic's power at
-0.0373 uW at tt, 0.0143 uW at ss_cold, 0.745 uW at ff_hot, 0.157 uW at sf_hot and 0.0447 uW at fs_cold, as at 1e-5.
+That is not the cause. The logic-only deck of the power-down and low-rate benches (`benches/logic_modes.sp`),
+whose drivers stand on the same steady supply, stopped 64 ns into the ramp at ss_cold at the same node at 1e-4 in
+that CI run. Copies of it stopped there again with 18 fF of clock wiring on CLK (the routed clock net's load in the
+flow's extraction) and, with the ramp stretched five times, at node CLK at the same supply level, about 0.3 V. One
+with 10 fF on CLK ran through, which we take for luck. At 1e-5 it ran through at every corner.
 
+Fix: logic_spice keeps the steady driver supply and the configuration's 1e-4, at which it has run at every corner.
+The logic-only deck measures steady currents only, so it now starts from its operating point with its supply up
+and RST_N low, at 1e-4. Copies ran through at all five corners in 50 to 59 s of CPU, with the same figures as the
+ramped copies at 1e-5 within 1 %: 1.365 against 1.375 nA asleep at ss_cold, 17.887 against 17.883 nA at tt.
