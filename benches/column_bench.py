@@ -14,11 +14,11 @@ from stimulus import SEQUENCES  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 
 
-def power(column_log, logic_log):
+def power(column_log, logic_log, logic_name="logic_power_uw"):
     """Column power: the analog supply and the ACT lines from the column run, with column_ctrl in Icarus, plus the
-    logic's own supply from its transistor run over the same kind of cycles."""
+    logic's own supply from its transistor run over the same kind of cycles, printed under logic_name."""
     analog = printed(column_log, ["analog_power_uw"])["analog_power_uw"]
-    logic = printed(logic_log, ["logic_power_uw"])["logic_power_uw"]
+    logic = printed(logic_log, [logic_name])[logic_name]
     if analog <= 0 or logic < 0:
         raise MeasureError(f"supply power must be drawn, not {analog} uW (analog) and {logic} uW (logic)")
     return [figure("power_uw", analog + logic), figure("analog_power_uw", analog), figure("logic_power_uw", logic)]

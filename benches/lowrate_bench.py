@@ -6,9 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import modes_figures  # noqa: E402
+from column_bench import power  # noqa: E402
 import stimulus  # noqa: E402
 from measure import MeasureError, figure, read_wrdata  # noqa: E402
-from model_figures import printed  # noqa: E402
 from spice_run import BenchError, cpu_seconds, environment_of, ngspice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -22,14 +22,6 @@ RUNS = {
 
 def sequences():
     return {name: stimulus.lowrate_sequence(timing, bias, sleep) for name, (timing, bias, sleep, _) in RUNS.items()}
-
-
-def power(name, column_log, logic_log):
-    analog = printed(column_log, ["analog_power_uw"])["analog_power_uw"]
-    logic = printed(logic_log, [RUNS[name][3]])[RUNS[name][3]]
-    if analog <= 0 or logic < 0:
-        raise MeasureError(f"supply power must be drawn, not {analog} uW (analog) and {logic} uW (logic)")
-    return [figure("power_uw", analog + logic), figure("analog_power_uw", analog), figure("logic_power_uw", logic)]
 
 
 def main():
@@ -54,7 +46,7 @@ def main():
         for name, sequence in runs.items():
             record = read_wrdata(folder / name / "column.dat")
             figures = modes_figures.sweep(record, vdd, sequence.evaluations, sequence.wake)
-            figures += power(name, logs[name], logic_log)
+            figures += power(logs[name], logic_log, RUNS[name][3])
             lines += [f"{name}_{line}" for line in figures]
     except (BenchError, MeasureError, ValueError) as error:
         print(f"lowrate_bench: {error}", file=sys.stderr)

@@ -1,17 +1,10 @@
+from figures import held, of_kind
 from measure import (MeasureError, count_misses, decode, figure, inl, nominal_lsb, step_per_count, value_at,
                      worst)
 
 
 BIAS_BAND = 0.01          # share of NB's awake level
 NB = "v(xdut.nb)"         # NB as the column benches save it
-
-
-def held(columns, evaluation):
-    return value_at(columns, "v(hold)", evaluation.read)
-
-
-def of_kind(evaluations, kind):
-    return [evaluation for evaluation in evaluations if evaluation.kind == kind]
 
 
 def one(evaluations, kind):

@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -242,6 +243,9 @@ def plot_power(data):
     axes.set_xticks(range(len(points)))
     axes.set_xticklabels([f"{rate} kHz, IBIAS{'' if bias == 1 else f'/{round(1 / bias)}'}" for rate, bias, _ in points])
     axes.set_yscale("log")
+    axes.set_yticks([0.5, 1, 2, 3, 5])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_ylabel("column power (µW)")
     axes.set_xlabel("evaluation rate and bias")
     axes.grid(alpha=0.3, which="both")

@@ -4,30 +4,29 @@
 // The defaults are the model bench's figures at the typical corner. The time parameters are
 // given at full bias and at IBIAS/4, and BIAS_SCALE (IBIAS against its nominal 250 nA) picks a
 // point between: time constants are interpolated linearly in 1/BIAS_SCALE, the slew rate linearly
-// in BIAS_SCALE. The values at IBIAS/4 come from the model bench's block runs at that bias; until
-// it gives them they default to the full-bias ones scaled by four.
+// in BIAS_SCALE. The values at IBIAS/4 come from the model bench's block runs at that bias.
 module cim_column_model #(
-  parameter real    GAIN              = 1.0035,         // closed-loop gain against VDD/48 per count
-  parameter real    OFFSET            = 1.32e-3,        // V, output at count 0 less VCM
-  parameter real    TAU               = 48.6e-9,        // s, evaluation settling after the slew
-  parameter real    SLEW              = 0.86e6,         // V/s
-  parameter real    RESET_TAU         = 194e-9,         // s, return to VCM + OFFSET after EVAL falls
-  parameter real    WAKE              = 1.5e-6,         // s, from sleep falling until t0 reads right (estimate)
-  parameter real    TAU_QUARTER       = 4.0 * TAU,
-  parameter real    SLEW_QUARTER      = SLEW / 4.0,
-  parameter real    RESET_TAU_QUARTER = 4.0 * RESET_TAU,
-  parameter real    WAKE_QUARTER      = 4.0 * WAKE,
-  parameter real    BIAS_SCALE        = 1.0,
-  parameter real    VRZ               = 0.457,          // V, in test mode
-  parameter real    NB                = 0.281,          // V
-  parameter real    VRZ_SHIFT         = 0.457,          // V, VRZ follower
-  parameter real    NB_SHIFT          = 0.480,          // V, NB follower
-  parameter real    TPIN_IDLE         = 0.0,            // V, TPIN while the mux is off
-  parameter real    NOISE_RMS         = 386e-6,         // V, frozen at each evaluation
+  parameter real    GAIN              = 1.0034,     // closed-loop gain against VDD/48 per count
+  parameter real    OFFSET            = 1.32e-3,    // V, output at count 0 less VCM
+  parameter real    TAU               = 48.5e-9,    // s, evaluation settling after the slew
+  parameter real    SLEW              = 0.855e6,    // V/s
+  parameter real    RESET_TAU         = 194e-9,     // s, return to VCM + OFFSET after EVAL falls
+  parameter real    WAKE              = 1.61e-6,    // s, from sleep falling until t0 reads right
+  parameter real    TAU_QUARTER       = 204e-9,     // s, at IBIAS/4
+  parameter real    SLEW_QUARTER      = 0.217e6,    // V/s, at IBIAS/4
+  parameter real    RESET_TAU_QUARTER = 743e-9,     // s, at IBIAS/4
+  parameter real    WAKE_QUARTER      = 4.09e-6,    // s, at IBIAS/4
+  parameter real    BIAS_SCALE        = 1.0,        // IBIAS against 250 nA, 0.25 to 1
+  parameter real    VRZ               = 0.457,      // V, in test mode
+  parameter real    NB                = 0.281,      // V
+  parameter real    VRZ_SHIFT         = 0.457,      // V, VRZ follower
+  parameter real    NB_SHIFT          = 0.480,      // V, NB follower
+  parameter real    TPIN_IDLE         = 0.0,        // V, TPIN while the mux is off
+  parameter real    NOISE_RMS         = 386e-6,     // V, frozen at each evaluation
   parameter bit     NOISE_ON          = 1'b1,
   parameter integer SEED              = 1,
-  parameter [15:0]  POWER_UP          = 16'h0000,       // weights before the first write
-  parameter real    UPDATE            = 2.0             // ns between output updates
+  parameter [15:0]  POWER_UP          = 16'h0000,   // weights before the first write
+  parameter real    UPDATE            = 2.0         // ns between output updates
 ) (
   input  logic        CLK,
   input  logic        EVAL,

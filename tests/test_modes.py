@@ -175,8 +175,10 @@ def test_low_rate_timing_is_stretched_by_four():
 
 
 def test_low_rate_power_takes_the_logic_at_its_rate():
-    quarter = values(lowrate_bench.power("quarter", case("column_ngspice.log"), case("logic_modes_ngspice.log")))
-    half = values(lowrate_bench.power("half", case("column_ngspice.log"), case("logic_modes_ngspice.log")))
+    quarter = values(lowrate_bench.power(case("column_ngspice.log"), case("logic_modes_ngspice.log"),
+                                         lowrate_bench.RUNS["quarter"][3]))
+    half = values(lowrate_bench.power(case("column_ngspice.log"), case("logic_modes_ngspice.log"),
+                                      lowrate_bench.RUNS["half"][3]))
     assert quarter["logic_power_uw"] == pytest.approx(0.03708)
     assert half["logic_power_uw"] == pytest.approx(0.03732)
     assert quarter["power_uw"] == pytest.approx(3.12364 + 0.03708)

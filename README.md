@@ -31,9 +31,9 @@ at any bias, the column also runs at IBIAS/2 and at IBIAS/4 with the evaluation 
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-26 (commit 036abc8, 1514 s for all of CI on 8 cores). Every locked row and every row of the project's own is
-measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of the
-worst value over the corners where the row binds. signoff's status reads "on the schematic" because the write
+2026-12-26 (commit c490f71, 1592 s for all of CI on 8 cores). Every locked row and every row of the project's own
+is measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of
+the worst value over the corners where the row binds. signoff's status reads "on the schematic" because the write
 driver and the test mux are still schematics. The last column names the blocks that the row's bench simulates from
 their extracted layouts: every bench that instantiates the core or the row array simulates the netlist extracted
 from its layout, and only the ota bench uses the OTA's schematic alone.
@@ -43,68 +43,113 @@ from its layout, and only the ota bench uses the OTA's schematic alone.
 | counts 0 to 16 not read within 0.5 LSB of their step, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
 | counts 0 to 16 not read within 0.5 LSB of their step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
 | cells whose stored weight differs from the written pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
-| output step per count at 1.2 V | at least 24.5, at most 25.5 | 25.087 | mV | tt | 25.087 | 25.087 | met on the schematic | core, array |
-| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.0010722 | LSB | fs_cold | 0.00075871 | 0.0010722 | met on the schematic | core, array |
-| INL, stretch goal | at most 0.1 | 0.0010722 | LSB | fs_cold | 0.00075871 | 0.0010722 | met on the schematic (stretch) | core, array |
-| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 0.021439 | mV | ff_hot | 0.0059049 | 0.021439 | met on the schematic | core, array |
-| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 77.962 | deg | ff_hot | 77.962 | 85.09 | met on the schematic | core |
-| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.697 | deg | ff_hot | 75.697 | 82.152 | met on the schematic | core |
+| output step per count at 1.2 V | at least 24.5, at most 25.5 | 25.085 | mV | tt | 25.085 | 25.085 | met on the schematic | core, array |
+| INL over counts 0 to 16 after gain and offset removal, no trim, core extracted | at most 0.25 | 0.0010568 | LSB | fs_cold | 0.00065646 | 0.0010568 | met on the schematic | core, array |
+| INL, stretch goal | at most 0.1 | 0.0010568 | LSB | fs_cold | 0.00065646 | 0.0010568 | met on the schematic (stretch) | core, array |
+| distance from the final value 2 us after evaluation starts, worst count | at most 2 | 0.016352 | mV | ff_hot | 0.0050606 | 0.016352 | met on the schematic | core, array |
+| phase margin of the closed charge amplifier with the ADC sample load | at least 55 | 77.829 | deg | ff_hot | 77.829 | 84.96 | met on the schematic | core |
+| phase margin of the closed charge amplifier with the test mux and pin load | at least 55 | 75.528 | deg | ff_hot | 75.528 | 81.957 | met on the schematic | core |
 | OTA open-loop DC gain | at least 60 | 66.084 | dB | sf_hot | 66.084 | 71.063 | met on the schematic | schematic |
-| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 7.3333 | mV | ff_hot, 3sigma of 30 samples | -4.6624 | 7.3333 | met on the schematic | core, array |
-| column power at 100 kHz evaluation rate | at most 5 | 3.1617 | uW | tt | 3.1617 | 3.1617 | met on the schematic | core, array |
-| column power, stretch goal | at most 3.5 | 3.1617 | uW | tt | 3.1617 | 3.1617 | met on the schematic (stretch) | core, array |
-| test-mode output against normal-mode output, worst count | at most 0.5 | 0.045888 | LSB | ff_hot | 0.036673 | 0.045888 | met on the schematic | core, array |
-| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 385.79 | uV | tt | 363.81 | 427.52 | measured on the schematic (stretch) | core |
-| real-number model against the transistors' output, worst count | at most 3 | 0.051106 | mV | sf_hot | 0.021254 | 0.051106 | met on the schematic | core, array |
+| output offset at count 0, mean and three sigma under mismatch, before trim, at every corner | at least -15, at most 15 | 7.6721 | mV | ff_hot, 3sigma of 30 samples | -4.9528 | 7.6721 | met on the schematic | core, array |
+| column power at 100 kHz evaluation rate | at most 5 | 3.1629 | uW | tt | 3.1629 | 3.1629 | met on the schematic | core, array |
+| column power, stretch goal | at most 3.5 | 3.1629 | uW | tt | 3.1629 | 3.1629 | met on the schematic (stretch) | core, array |
+| test-mode output against normal-mode output, worst count | at most 0.5 | 0.045676 | LSB | ff_hot | 0.037829 | 0.045676 | met on the schematic | core, array |
+| output noise, an estimate from .noise; no periodic noise analysis exists in ngspice | no limit | 385.71 | uV | tt | 363.68 | 427.51 | measured on the schematic (stretch) | core |
+| real-number model against the transistors' output, worst count | at most 3 | 0.11742 | mV | sf_hot | 0.075169 | 0.11742 | met on the schematic | core, array |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |  |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |  |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 489.05 | ns | tt | 489.05 | 489.05 | met |  |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1112 | ns | tt | 0.1112 | 0.1112 | met |  |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 489.03 | ns | tt | 489.03 | 489.03 | met |  |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1274 | ns | tt | 0.1274 | 0.1274 | met |  |
 | router DRC violations and unrouted nets | at most 0 | 0 |  | tt | 0 | 0 | met |  |
-| phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 67.165 | deg | ff_hot | 67.165 | 70.244 | met on the schematic | core |
-| VOUT's drift from the settling instant to the hold at count 0, where nothing should move it | at least -0.02, at most 0.02 | -0.003145 | mV/us | ss_cold | -0.003145 | 0.0017918 | met on the schematic | core, array |
+| phase margin in the reset phase, feedback factor one, mux and pin load | at least 55 | 66.923 | deg | ff_hot | 66.923 | 70.005 | met on the schematic | core |
+| VOUT's drift from the settling instant to the hold at count 0, where nothing should move it | at least -0.02, at most 0.02 | -0.002755 | mV/us | ss_cold | -0.002755 | 0.0020898 | met on the schematic | core, array |
 | weights written and read back wrong with column_ctrl as transistors, two rows, each value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
-| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | -0.0040868 | mV | sf_hot | -0.0040868 | -0.00027337 | met on the schematic | core, array |
-| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.014124 | LSB | sf_hot sample 4 | 0.00029961 | 0.014124 | met on the schematic | core, array |
-| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | 0.89248 | % | ss_cold, 3sigma of 30 samples | -0.18998 | 0.89248 | met on the schematic | core, array |
-| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 | 0.014535 | LSB | sf_hot | 0.0063733 | 0.014535 | met on the schematic | core, array |
-| closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 1.0047 |  | ss_cold | 1.0021 | 1.0047 | met on the schematic | core, array |
-| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 | 1.002 | LSB | ss_cold | 0.99862 | 1.002 | met on the schematic | core, array |
-| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 | 8.68e-05 | mV | ff_hot | 3.31e-06 | 8.68e-05 | met on the schematic | core, array |
+| held count 16 with ACT released 0.2 us after EVAL, against 0.5 us | at least -2.5, at most 2.5 | -0.001999 | mV | ff_hot | -0.001999 | 0.0012852 | met on the schematic | core, array |
+| INL from counts 0, 8 and 16 under mismatch of every device and unit capacitor, every sample | at most 0.25 | 0.014211 | LSB | sf_hot sample 4 | 0.00026023 | 0.014211 | met on the schematic | core, array |
+| gain error against VDD/48 per count under mismatch, mean and three sigma | at least -2, at most 2 | 0.92931 | % | ss_cold, 3sigma of 30 samples | -0.22356 | 0.92931 | met on the schematic | core, array |
+| first normal evaluation after test mode against the normal-mode count 16 | at most 0.5 | 0.014696 | LSB | sf_hot | 0.0063854 | 0.014696 | met on the schematic | core, array |
+| closed-loop gain per count against VDD/48, from the model's block run of core and rows, nominal devices | at least 0.98, at most 1.02 | 1.0046 |  | ss_cold | 1.002 | 1.0046 | met on the schematic | core, array |
+| injection evaluation at TPIN below the test-mode count 0 | at least 0.75, at most 1.25 | 1.002 | LSB | ss_cold | 0.99866 | 1.002 | met on the schematic | core, array |
+| TPIN against VCM and the two bias followers in the mux steps, worst step | at most 12.5 | 8.68e-05 | mV | ff_hot | 3.32e-06 | 8.68e-05 | met on the schematic | core, array |
 | holds with TDONE high before the sequence ends, and TDONE low at its end | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
-| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.3548 | mV | ss_cold | 0.0418 | 0.3548 | met on the schematic | core, array |
+| TPIN in test mode within 2 mV of its final value 2 us after the count-16 step | at most 2 | 0.356 | mV | ss_cold | 0.0286 | 0.356 | met on the schematic | core, array |
+| supply current asleep, 50 to 70 us into power-down with EVAL, ACT and CLK idle, analog and logic | at most 50 | 20.306 | nA | tt | 20.306 | 20.306 | met on the schematic | core, array |
+| the analog share of the sleep current: VDD and the ACT lines | at most 10 | 2.4194 | nA | tt | 2.4194 | 2.4194 | met on the schematic | core, array |
+| sleep current at every corner | no limit | 20.306 | nA | tt | 1.5215 | 629.3 | measured on the schematic (stretch) | core, array |
+| analog share of the sleep current at every corner | no limit | 2.4194 | nA | tt | 0.15643 | 88.668 | measured on the schematic (stretch) | core, array |
+| column_ctrl's share of the sleep current at every corner, from its transistors held in power-down | no limit | 17.887 | nA | tt | 1.365 | 540.63 | measured on the schematic (stretch) | core, array |
+| column_ctrl's current held in power-down beside the array and the core, from logic_spice | no limit | 18.133 | nA | tt | 1.3476 | 567.54 | measured on the schematic (stretch) | core, array |
+| supply current asleep with EVAL and ACT running at 100 kHz, every ACT line raised | no limit | 30.661 | nA | tt | 23.001 | 137.96 | measured on the schematic (stretch) | core, array |
+| VOUT against VCM while asleep, idle and with EVAL and ACT running | at least -2, at most 2 | -0.061572 | mV | ff_hot | -0.061572 | -0.00052789 | met on the schematic | core, array |
+| the evaluation during which PD rose, against its count | at least -0.5, at most 0.5 | 0.035488 | LSB | ss_cold | 0.016545 | 0.035488 | met on the schematic | core, array |
+| weights changed by a sleep, read from the pattern's ones and from its zeros | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| the evaluation whose EVAL rises 10 us after PD falls, against the same count before PD | at least -0.5, at most 0.5 | -0.00012926 | LSB | sf_hot | -0.00012926 | 2.7389e-05 | met on the schematic | core, array |
+| PD falling to VOUT within 0.5 LSB of its reset level | no limit | 0.057926 | us | tt | 0.041217 | 0.11659 | measured on the schematic (stretch) | core, array |
+| PD falling to NB within 1 % of its awake level, after which an evaluation can start | no limit | 1.6075 | us | tt | 1.3335 | 1.8595 | measured on the schematic (stretch) | core, array |
+| counts 0 to 16 and the wake evaluation not read within 0.5 LSB, IBIAS/4 at 25 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| INL over counts 0 to 16, IBIAS/4 at 25 kHz | at most 0.25 | 0.0011643 | LSB | fs_cold | 0.00073487 | 0.0011643 | met on the schematic | core, array |
+| VOUT 8 us after t0 against the hold, IBIAS/4 at 25 kHz | at most 2 | 0.068933 | mV | fs_cold | 0.026065 | 0.068933 | met on the schematic | core, array |
+| column power with the logic, IBIAS/4 at 25 kHz | at most 1 | 0.82024 | uW | tt | 0.82024 | 0.82024 | met on the schematic | core, array |
+| PD falling to VOUT within 0.5 LSB of its reset level, IBIAS/4 | no limit | 0.05881 | us | tt | 0.041976 | 0.12049 | measured on the schematic (stretch) | core, array |
+| PD falling to NB within 1 % of its awake level, IBIAS/4 | no limit | 4.1246 | us | tt | 2.6327 | 5.368 | measured on the schematic (stretch) | core, array |
+| counts 0 to 16 not read within 0.5 LSB, IBIAS/2 at 100 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array |
+| INL over counts 0 to 16, IBIAS/2 at 100 kHz | at most 0.25 | 0.0010076 | LSB | fs_cold | 0.00077034 | 0.0010076 | met on the schematic | core, array |
+| VOUT 2 us after t0 against the hold, IBIAS/2 at 100 kHz | at most 2 | 0.056047 | mV | ff_hot | 0.012667 | 0.056047 | met on the schematic | core, array |
+| column power with the logic, IBIAS/2 at 100 kHz | at most 2 | 1.6288 | uW | tt | 1.6288 | 1.6288 | met on the schematic | core, array |
+| phase margin in evaluation with the ADC load, IBIAS/4 | at least 55 | 83.354 | deg | ff_hot | 83.354 | 89.632 | met on the schematic | core |
+| phase margin in test mode with the mux and pin, IBIAS/4 | at least 55 | 81.793 | deg | ff_hot | 81.793 | 87.708 | met on the schematic | core |
+| phase margin in the reset phase, feedback factor one, mux and pin load, IBIAS/4 | at least 55 | 74.234 | deg | ff_hot | 74.234 | 76.773 | met on the schematic | core |
+| phase margin in evaluation with the ADC load, IBIAS/2 | at least 55 | 80.919 | deg | ff_hot | 80.919 | 87.573 | met on the schematic | core |
+| phase margin in test mode with the mux and pin, IBIAS/2 | at least 55 | 78.871 | deg | ff_hot | 78.871 | 84.872 | met on the schematic | core |
+| phase margin in the reset phase, feedback factor one, mux and pin load, IBIAS/2 | at least 55 | 70.869 | deg | ff_hot | 70.869 | 73.65 | met on the schematic | core |
+| Rz times gm2 with MZ1 and MZ2, IBIAS, schematic | no limit | 3.9384 |  | tt | 3.5669 | 4.4533 | measured on the schematic (stretch) | schematic |
+| Rz times gm2 with MZ1 alone (test mode), IBIAS, schematic | no limit | 9.6601 |  | tt | 8.5758 | 11.078 | measured on the schematic (stretch) | schematic |
+| Rz times gm2 with MZ1 and MZ2, IBIAS/2, schematic | no limit | 4.197 |  | tt | 3.8087 | 4.7324 | measured on the schematic (stretch) | schematic |
+| Rz times gm2 with MZ1 alone (test mode), IBIAS/2, schematic | no limit | 10.29 |  | tt | 9.1209 | 11.798 | measured on the schematic (stretch) | schematic |
+| Rz times gm2 with MZ1 and MZ2, IBIAS/4, schematic | no limit | 4.4329 |  | tt | 4.0378 | 4.9794 | measured on the schematic (stretch) | schematic |
+| Rz times gm2 with MZ1 alone (test mode), IBIAS/4, schematic | no limit | 10.859 |  | tt | 9.6349 | 12.43 | measured on the schematic (stretch) | schematic |
+| output noise estimate at IBIAS/4 | no limit | 406.64 | uV | tt | 383.75 | 447.83 | measured on the schematic (stretch) | core |
 
-The column and testmode benches run column_ctrl's gate-level netlist in Icarus through ngspice's d_cosim, with
-every analog block as transistors or extraction, from a supply ramp (see Benches). In the same run the count-0
-drift of VOUT from the settling instant to the hold (row `drift`) was -0.0031 to +0.0018 mV/us over the five
-corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0010 to +0.0040 mV/us, so the
-settling figure (0.006 to 0.021 mV) carries no leak. The column power at tt (3.162 uW) is the column bench's analog
-supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.037 uW), see Benches.
+The column, testmode, powerdown and lowrate benches run column_ctrl's gate-level netlist in Icarus through
+ngspice's d_cosim, with every analog block as transistors or extraction, from a supply ramp (see Benches). In the
+same run the count-0 drift of VOUT from the settling instant to the hold (row `drift`) was -0.0028 to +0.0021 mV/us over the
+five corners, and the drift at count 16, where the open reset switch holds 0.4 V, was -0.0019 to +0.0030 mV/us, so the
+settling figure (0.005 to 0.016 mV) carries no leak. The column power at tt (3.163 uW) is the column bench's analog
+supply and ACT lines (3.124 uW) plus the logic's own supply from its transistor run (0.039 uW), see
+Benches. The power-down and bias-scaled figures are under Modes.
 
 The drawn row array alone (`signoff run signoff/rows.toml`, same CI run) passes: the kit's DRC deck with no marker,
 LVS, extraction, no marker from the project's own LU.b and wide-line scripts, and the array bench on the extraction
-at tt, ss_cold and ff_hot. An ACT edge of a row holding zero puts at most 0.0013 LSB on COL (row `act_coupling`,
-limit 0.05 LSB), the unit moves 6.55 fF times VDD at tt (7.15 fF at ss_cold, 5.95 fF at ff_hot, against 6.32 fF
-for the schematic unit at tt), the 16 units lie within 0.17 % of each other, and the injection unit moves 0.998 of
-a row's unit. The planted layout fault (ACT7 taken across the unit column on TopMetal1 under the column line, with
-no shield) reads 0.12 to 0.15 LSB and is caught by `act_coupling`.
+at tt, ss_cold and ff_hot. An ACT edge of a row holding zero puts at most 0.0013 LSB on COL (row
+`act_coupling`, limit 0.05 LSB), the unit moves 6.55 fF times VDD at tt (7.15 fF at ss_cold, 5.95 fF at ff_hot,
+against 6.32 fF for the schematic unit at tt), the 16 units lie within 0.17 % of each other, and the injection unit
+moves 0.998 of a row's unit. The planted layout fault (ACT7 taken across the unit column on TopMetal1 under the
+column line, with no shield) reads 0.12 to 0.15 LSB and is caught by `act_coupling`.
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) passes: the kit's DRC deck with no marker,
-LVS, extraction, a reset-phase margin of 67.2 to 68.8 degrees at tt, ss_cold and ff_hot, no marker from the
+LVS, extraction, a reset-phase margin of 66.9 to 68.5 degrees at tt, ss_cold and ff_hot, no marker from the
 project's own LU.b and wide-line scripts, and the planted layout fault (crossed input-pair drains) caught by LVS.
-The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`. The three planted
+The crossing corners (`signoff/crossings.toml`, schematic) all pass; see `doc/crossings.md`. The four planted
 faults of the column (the Rz replica drawn full size, the row unit drawn 2.5 um long in the schematic and the
-array's layout, the mux step decoded one evaluation late) are caught by `phase_margin_adc`, `model_gain` (1.24 on
-the extracted array) and `logic_bench`. The datasheet is `doc/datasheet.md`.
+array's layout, the mux step decoded one evaluation late, and X's sleep pull-up left out of the schematic and the
+core's layout) are caught by `phase_margin_adc`, `model_gain` (1.25 on the extracted array),
+`logic_bench` and `sleep_current` (207 nA at tt). The datasheet is `doc/datasheet.md`.
 
-Later clean-clone CI runs passed again with the same table: commit 940cb7a (documents and the model's default
-parameters) in 1402 s, and commit e011f60 (the array bench's stimulus through the shared timeline, and a temporary
-folder of its own for each KLayout drawing, note "Two layout builds at once lose the kit's PCells") in 1403 s. A run
-of commit c31bc4e between them failed one planted fault's build on that race. CI took 1403 to 1514 s, over the 20
-minutes that we aim at. The logic_spice run of the column command now holds the whole extracted array and runs at
-a relative tolerance of 1e-5 (note "logic_spice stopped in the ramp with the whole
-array"), so the column bench took 10 to 11 minutes a corner, and signoff started the testmode bench only when the
-column and mismatch benches had finished, so the two long benches ran one after the other.
+### CI time
+
+Before the modes were built, CI took 1403 to 1514 s on 8 cores, over the 20 minutes that we then aimed at. Three
+changes cut it: logic_spice runs at the configuration's relative tolerance of 1e-4 again, with the bench's drivers on
+a supply that is up from t = 0 (note "logic_spice stopped in the ramp with the whole array"); the testmode bench
+runs its normal-mode counts as a second deck beside the test run; and the model bench runs its transistor runs side
+by side. A clean-clone CI run of commit be50f25, which made those three changes alone, took BE50Q s on an otherwise
+idle machine (and 1332 s in a run that shared the machine with other work), every configuration `SIGNOFF PASS`.
+
+The modes then added the powerdown and lowrate benches, the loop, ota and noise benches at two more biases and the
+model bench's runs at IBIAS/4. To pay for them, the logic-only deck starts from its operating point, the testmode
+bench's normal-mode references read cells powered up holding one instead of written ones (as the model's and the
+mismatch bench's transistor runs do), and the mismatch deck takes steps of up to 200 ns, which moved the nominal
+offset by 0.03 mV. CI on commit c490f71 took 1592 s: 1360 s for the column configuration's rows, run eight at a
+time, and 194 s for its four planted faults. The CPU time of each bench is in the table under Benches.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
@@ -144,7 +189,7 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 | `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
 | `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
 | `layout/` | `core.py` and `rows.py`, the klayout.db scripts that draw the core and the row array, `draw.py` with the drawing primitives they share, `plot.py`, and the own rule scripts in `rules/` |
-| `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generators (`stimulus.py` and `array_bench.py`, which write the `*_stimulus.inc` files), the column and model commands and the measurement scripts |
+| `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generators (`stimulus.py` and `array_bench.py`, which write the `*_stimulus.inc` files), the column, testmode, powerdown, lowrate and model commands and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | unit tests, the RTL benches, test inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | the datasheet and its plots (`plots.py`), design review, crossing corners, own layout rules and notes on design failures |
@@ -182,37 +227,122 @@ the extraction puts 8 aF between each ACT line and COL (`signoff extract signoff
 scripts, and the array bench on the extracted array at tt, ss_cold and ff_hot. Every configuration that
 instantiates the rows simulates this extraction, except `signoff/crossings.toml`.
 
+## Modes
+
+### Power-down
+
+PD (high asleep) puts the column to sleep between classifier frames with its weights kept. column_ctrl takes it
+through a latch that is open only while EVAL is low, the kit's sg13g2_dllrq_1 with D = PD and not TEST, cleared by
+RST_N, and drives SLEEP = latch AND PD AND not TEST to the core, with SLEEPB its complement. PD rising while EVAL is
+low takes effect at once, PD rising during an evaluation waits for EVAL's fall so that the evaluation is held
+normally, PD falling wakes the column at once, and PD is ignored while TEST is high. The latch is placed by name,
+because synthesis folded its clear into its enable (note "Power-down latch with its clear folded into the enable"),
+and PD is a false path in the flow's constraints, as is TEST through the open latch (note "TEST borrowing through
+the power-down latch"). Asleep, column_ctrl holds the reset switch closed and every wordline low, and ignores writes.
+The core, with its new devices drawn in `layout/core.py`:
+- pulls NB to VSS, so the tail, the sinks and the replica carry no current,
+- cuts IBIAS's diode branch with a PMOS in series, so the pin draws nothing from the chip's bias generator (the pin
+  sits 0.71 V up at ss_cold, where an NMOS would have almost no drive),
+- pulls X and D to VDD with minimum-size PMOS switches, so the second-stage PMOS is off too (X's switch adds its
+  drain to C1 and costs 0.1 to 0.3 degrees of phase margin),
+- parks VOUT at VCM through a transmission gate, so the ADC reads the count-0 level.
+
+The powerdown bench runs the column with column_ctrl in Icarus from the supply ramp: a pattern written and read,
+PD raised in the middle of an evaluation, 70 us asleep with EVAL, ACT and CLK idle, two evaluations asleep with EVAL
+and every ACT line running, PD released, the evaluation whose EVAL rises 10 us later, the pattern read back from its
+ones and from its zeros, and all ones written and count 16 read. Beside it, column_ctrl alone as transistors
+(`benches/logic_modes.sp`) is held in power-down with its inputs idle for the logic's own current, which Icarus
+can't give. The sleep current is the average from 50 to 70 us into the sleep. In the CI run named under Results:
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | limit |
+|---|---|---|---|---|---|---|
+| sleep current (nA) | 20.3 | 1.52 | 629 | 149 | 21.5 | 50 at tt (own) |
+| its analog share: VDD and the ACT lines (nA) | 2.42 | 0.156 | 88.7 | 19.5 | 2.26 | 10 at tt (own) |
+| its logic share: column_ctrl as transistors (nA) | 17.9 | 1.37 | 541 | 129 | 19.2 |  |
+| asleep with EVAL and every ACT line running at 100 kHz (nA) | 30.7 | 23 | 138 | 42.8 | 35.2 |  |
+| VOUT against VCM asleep, worst (mV) | -0.0061 | -0.00053 | -0.062 | -0.013 | -0.0037 | ±2 (own) |
+| evaluation during which PD rose, against its count (LSB) | 0.027 | 0.035 | 0.017 | 0.025 | 0.029 | ±0.5 (own) |
+| wake evaluation against the same count before PD (LSB) | 2.7e-05 | -5.8e-06 | 1.1e-05 | -1.3e-04 | 1.5e-05 | ±0.5 (own) |
+| weights changed by the sleep | 0 | 0 | 0 | 0 | 0 | 0 (own) |
+| count 16 after the wake, against its step (LSB) | 0.055 | 0.072 | 0.032 | 0.050 | 0.057 |  |
+| PD falling to VOUT within 0.5 LSB of its reset level (us) | 0.058 | 0.117 | 0.041 | 0.069 | 0.043 |  |
+| PD falling to NB within 1 % of its awake level (us) | 1.61 | 1.43 | 1.62 | 1.86 | 1.33 |  |
+
+The logic's leakage sets the sleep current at every corner, as the design review expected, and the analog share
+is the cells, the switches and the bias mirror's output leaking into VDD. The planted fault `x_pullup_awake`, which
+leaves X's pull-up out of the schematic and the layout, reads 207 nA at tt and is caught by
+`sleep_current`. VOUT comes back to its reset level almost at once on a wake, because the closed reset switch holds
+it near VCM while the amplifier has no bias, so the wake time that matters is the bias's: NB needs 1.3 to 1.9 us to
+come within 1 % of its awake level, and an evaluation can start after that. logic_spice also holds PD at its end
+and reads the logic's current asleep beside the array and the core (18.1 nA at tt).
+
+### Bias-scaled rates
+
+The replica keeps Rz at a fixed multiple of 1/gm2, so the column runs at a lower bias with its evaluation timing
+stretched by the same factor and no change to the circuit. The bench's bias source takes its reference current as a
+parameter. The lowrate bench runs the count sweep (all ones written, counts 0 to 16) at IBIAS/4 with every interval
+of the timing stretched by four (25 kHz: EVAL high 32 us, ACT 2 us after EVAL rises, the hold 0.4 us before EVAL
+falls, settling judged 8 us after t0) with one sleep and a wake evaluation 40 us after PD falls, and the same sweep
+at IBIAS/2 at the 100 kHz timing. The loop bench repeats its three loops at IBIAS/2 and IBIAS/4 on the extracted
+core, the ota bench prints Rz·gm2 at each bias on the schematic (the extracted core's devices can't be named), and
+the noise bench repeats its estimate at IBIAS/4. Power counts the logic at its rate from the same logic-only deck.
+
+| | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
+|---|---|---|---|---|
+| power at tt, with the logic (uW) | 3.16 | 1.63 | 0.82 | 5, 2 (own), 1 (own) |
+| power over the five corners (uW) | 2.77 to 4.38 | 1.42 to 2.63 | 0.708 to 1.72 | |
+| the logic's share at tt (uW) | 0.0391 | 0.0381 | 0.0255 | |
+| counts read wrong, five corners | 0 | 0 | 0 (with the wake) | 0 |
+| INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0012 | 0.25 |
+| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.056 | 0.069 | 2 |
+| phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.4 | 55 |
+| phase margin, mux and pin, least (deg) | 75.5 | 78.9 | 81.8 | 55 |
+| phase margin, reset phase, least (deg) | 66.9 | 70.9 | 74.2 | 55 |
+| loop crossover, ADC load, tt (MHz) | 1.63 | 0.88 | 0.46 | |
+| Rz·gm2 with MZ1 and MZ2, tt (corners), schematic | 3.94 (3.57 to 4.45) | 4.20 (3.81 to 4.73) | 4.43 (4.04 to 4.98) | |
+| Rz·gm2 with MZ1 alone (test mode), tt, schematic | 9.66 | 10.29 | 10.86 | |
+| output noise estimate, tt (uV rms) | 386 | | 407 | |
+| PD falling to NB within 1 %, five corners (us) | 1.33 to 1.86 | | 2.63 to 5.37 | |
+
+Rz·gm2 rises by about 6 % for each halving of the bias, because the devices sit deeper in weak inversion, and the
+three phase margins rise with it. At ff_hot the logic's leakage alone is 0.72 uW, so the quarter-bias
+point draws 1.72 uW there, over the 1 uW that holds at tt.
+
 ## Benches
 
 Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` at the five locked corners (tt,
-ss_cold, ff_hot, sf_hot, fs_cold). The column, model, logic and flow benches are commands. Figures are printed
+ss_cold, ff_hot, sf_hot, fs_cold). The column, testmode, powerdown, lowrate, model, logic and flow benches are commands. Figures are printed
 under the names that the rows of `signoff/column.toml` use.
 
-| bench | what it runs | time at one corner |
+| bench | what it runs | CPU a corner |
 |---|---|---|
-| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck: column_ctrl's synthesised netlist as transistors (1292) with the write driver, the array, the core and the mux, each value written into rows 0 and 15 and read back (row `logic_weights`), and two evaluation cycles with CLK idle for the logic's supply current | 9.9 to 11.3 min (two processes) |
-| testmode | column_ctrl in Icarus, from a supply ramp: every weight written to one and counts 0 to 16 in normal mode, then the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN | 7.9 to 8.9 min |
-| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 7 to 9 s |
-| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 8 to 31 s a seed |
-| model | block runs of core and rows (gain, offset, settling, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16 and the injection unit | 87 to 114 s |
-| ota | open-loop gain in a DC servo with the ADC load, and GBW | 3 to 6 s |
-| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase | 7 to 12 s |
-| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature | 2 s |
-| logic (once) | the self-checking testbench of column_ctrl inside the model and the reset test, in Icarus | 2 s |
-| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | 87 s |
-| array (rows.toml) | the extracted array alone, COL held at VCM through a charge meter: each row written to zero and its ACT pulsed, then to one and pulsed, then the injection unit; the charge of each edge, in LSB of the mean unit | 130 to 134 s |
+| column | whole column with column_ctrl in Icarus, from a supply ramp: writes a pattern, reads it back one row at a time, writes all ones, reads counts 0 to 16 in a shuffled row order, and repeats count 16 with ACT released 0.2 us after EVAL; beside it, the logic_spice deck: column_ctrl's synthesised netlist as transistors (1342) with the write driver, the array, the core and the mux, each value written into rows 0 and 15 and read back (row `logic_weights`), two evaluation cycles with CLK idle for the logic's supply current, then PD held | 455 to 499 s (two processes) |
+| testmode | column_ctrl in Icarus, from a supply ramp: the sequencer's whole test run with the tester playing TEST, EVAL, CLK and ACT, read at TPIN; beside it, a deck of counts 0 to 16 in normal mode with every cell powered up holding one, the references of the test run | 421 to 472 s (two processes) |
+| powerdown | column_ctrl in Icarus, from a supply ramp: a pattern written and read, PD raised during an evaluation, asleep idle and with EVAL and ACT running, the wake, the pattern read back and count 16; beside it, column_ctrl alone as transistors (`logic_modes.sp`) for the logic's current asleep and at 100 kHz and 25 kHz | 200 to 254 s (two processes) |
+| lowrate | the count sweep at IBIAS/4 and 25 kHz with a sleep and a wake, and at IBIAS/2 and 100 kHz, each with column_ctrl in Icarus, beside the logic-only deck for the logic's power at each rate | 395 to 433 s (three processes) |
+| model | block runs of core and rows at IBIAS and IBIAS/4 (gain, offset, settling, slew, reset return), the mux levels and .noise, then the model in Icarus and a transistor run of counts 0 to 16, the injection unit and a sleep and wake at each bias | 184 to 194 s (six processes) |
+| tpin_step | a count-16 step in test mode, read at TPIN 2 us after t0 (row `test_settling`) | 11 s |
+| mismatch | core and rows with mismatch on every device and unit capacitor, counts 0, 8 and 16, 30 seeds a corner | 9 s a seed |
+| ota | open-loop gain in a DC servo with the ADC load, GBW, and Rz·gm2 at IBIAS, IBIAS/2 and IBIAS/4 | 2.4 s |
+| loop | Middlebrook loop gain with the ADC load, with the mux and pin load, and in the reset phase, at IBIAS, IBIAS/2 and IBIAS/4 | 6.6 s |
+| noise | .noise in evaluation and in reset, and kT/C on Cf, added in quadrature, at IBIAS and IBIAS/4 | 3.7 s |
+| logic (once) | the self-checking testbench of column_ctrl inside the model, with PD's cases, and the reset test, in Icarus | a few s |
+| flow (once) | column_ctrl through the stock OpenROAD flow, slow and fast corners | about 90 s (wall) |
+| array (rows.toml) | the extracted array alone, COL held at VCM through a charge meter: each row written to zero and its ACT pulsed, then to one and pulsed, then the injection unit; the charge of each edge, in LSB of the mean unit | about 130 s (wall) |
 | own (core.toml, rows.toml) | the project's KLayout scripts for LU.b and the wide-line spacing rules on the drawn core and array | a few s, once |
-| row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | 36 to 38 s, 10 to 13 s |
+| row, mux (crossings.toml) | a 6T row written and held through ACT edges; the test mux stepped through its inputs into the pin | about 40 s, 10 s (wall) |
 
-The times are wall times of single-threaded ngspice runs in the CI run above, with all four configurations running
-at once on the 8-core machine. The column command runs two ngspice processes side by side, so while the column bench
-runs there are more processes than cores, and the times then stand above the CPU time of a run alone (the column
-command took about 6 minutes at tt in a run of ours with fewer processes beside it). CI took 1514 s in all; the column and testmode benches and the 150
-mismatch seeds take most of it.
+The CPU times of the commands (column, testmode, powerdown, lowrate, model) are their own `cpu_s` figure, the
+user and system time of every simulator run that the command waited for, at the five corners of the CI run named
+under Results. Those of the decks are single timed runs at tt outside CI (`time signoff sim signoff/column.toml
+BENCH --corner tt`, user time, which includes signoff's own start-up). The column configuration's benches take about
+10,000 CPU-seconds in all, so its sign-off is bound by the 8 cores; the mismatch seeds, the column and testmode
+benches and the lowrate bench take most of it.
 
 ### Mixed-signal benches
 
-The column and testmode benches simulate every analog block as transistors (the core from its extraction) and run
+The column, testmode, powerdown and lowrate benches simulate every analog block as transistors (the core and the
+array from their extractions) and run
 column_ctrl's gate-level netlist (`build/logic/column_ctrl.v` with the kit's cell Verilog, compiled by `make` into
 `build/logic/column_ctrl_cosim.vvp`) in Icarus through d_cosim. `benches/column_ctrl_cosim.sp` stands in for the
 subcircuit column_ctrl: adc_bridge reads each input at half the supply, the wrapper `benches/column_ctrl_cosim.sv`
@@ -233,11 +363,14 @@ its last two evaluation cycles, which have CLK idle and EVAL at 100 kHz as in th
 VDD. In the CI run above that was 0.037 uW at tt, 0.014 uW at ss_cold, 0.157 uW at sf_hot and 0.745 uW at ff_hot,
 where the cells' leakage dominates.
 
-Both long benches start from a 0.2 us ramp of VDD, VCM, the bench supplies and IBIAS together, as the chip powers
+The long benches start from a 0.2 us ramp of VDD, VCM, the bench supplies and IBIAS together, as the chip powers
 up. 0.3 V on one side of each cell at t = 0, with the supplies still at zero, decides its power-up state, drawn from
-a fixed seed; no node is held through an operating point. The testmode bench therefore writes every weight through
-the write port before its normal-mode counts. IBIAS comes from a PMOS mirror (`benches/bias_source.sp`) whose
-reference leg sits on a supply of its own, so IBIAS can never rise above VDD, and VCM comes through 10 kOhm. VCM,
+a fixed seed where the bench writes its weights and one where it reads them (the normal-mode deck of the testmode
+bench, the mismatch bench and the model's transistor runs); no node is held through an operating point. The
+logic-only deck of the powerdown and lowrate benches, which measures steady currents only, starts from its
+operating point with RST_N low. IBIAS comes from a PMOS mirror (`benches/bias_source.sp`) whose reference leg sits
+on a supply of its own and whose reference current is a parameter (250 nA, or 125 and 62.5 nA in the lowrate and
+model benches), so IBIAS can never rise above VDD, and VCM comes through 10 kOhm. VCM,
 IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling switch opens 0.1 us before EVAL
 falls and ACT falls 0.5 us after EVAL, so the held value never sees the release of the reset switch or of the
 plates.

@@ -9,14 +9,16 @@ a step of VDD/48 per count at VOUT. At 1.2 V the output falls from 0.75 V at cou
 The amplifier's nulling resistor is an sg13_lv_pmos in triode whose gate comes from a replica of the second stage,
 so Rz follows 1/gm2 and the compensation zero stays on the second pole at every corner. A test mode lets a
 production tester write known weights, fire a test-injection unit and read the output and the bias nodes at a
-tester pin, with no classifier running.
+tester pin, with no classifier running. PD puts the column to sleep between classifier frames with its weights
+kept, and because the replica holds Rz·gm2 at any bias, the column also runs at IBIAS/2 at 100 kHz and at IBIAS/4 at
+25 kHz for a quarter of the power.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | |
-| IBIAS | input | 250 nA into the column | bias reference, from the chip's bias generator |
+| IBIAS | input | 250 nA into the column (125 or 62.5 nA at the scaled rates) | bias reference, from the chip's bias generator |
 | VCM | input | 0.75 V | amplifier reference and count-0 level |
 | CLK | input | 1 MHz, logic | write and sequencer clock, idle while EVAL is high |
 | EVAL | input | 100 kHz, 8 us high, logic | evaluation window |
@@ -27,6 +29,7 @@ tester pin, with no classifier running.
 | VOUT | output | 0.31 to 0.75 V | to the ADC, 1 pF sample load |
 | TPIN | output | analog | tester pin through the test mux, 2 pF |
 | TDONE | output | logic | test sequence finished |
+| PD | input | logic, high asleep | power-down: amplifier, replica and bias branch off, VOUT parked at VCM, weights kept |
 
 ## Timing
 
@@ -47,63 +50,96 @@ which moves VOUT by about 1.7 LSB at count 16, and the fall of ACT steps VOUT by
 address and data at the rising CLK edge (the benches present them 50 ns before it) and drives the wordline
 while CLK is low.
 
+### Power-down
+
+| event | behaviour |
+|---|---|
+| PD rises while EVAL is low | asleep at once: the reset switch closes, VOUT is parked at VCM, the bias branch and the amplifier are off |
+| PD rises while EVAL is high | the evaluation in progress finishes, and the column sleeps when EVAL falls, after the ADC has held |
+| asleep | every wordline low and writes ignored, the reset switch closed whatever EVAL does, an evaluation reads VCM |
+| PD falls | awake at once; NB is back within 1 % after 1.3 to 1.9 us at IBIAS and 2.6 to 5.4 us at IBIAS/4 (five corners) |
+| first evaluation after PD falls | EVAL may rise once NB is back; characterised with EVAL rising 10 us after PD falls at 100 kHz and 40 us after at 25 kHz |
+| TEST high | PD is ignored, because the tester owns the column |
+
+VOUT itself moves by less than 0.5 LSB on a wake (back within 0.12 us at every corner), because the closed
+reset switch holds it near VCM while the amplifier has no bias, so EVAL must wait for the bias instead. The
+real-number model loses an evaluation whose t0 comes before its wake time; on the transistors only the 10 us and
+40 us gaps above were run.
+
+### Bias-scaled rates
+
+With IBIAS at 125 nA the column keeps the 100 kHz timing above. With IBIAS at 62.5 nA every interval is stretched
+by four: a 40 us cycle (25 kHz), EVAL high for 32 us, ACT valid 2 us after EVAL rises until 2 us after it falls,
+the ADC holding 0.4 us before EVAL falls, and VOUT settled to 2 mV 8 us after t0.
+
 ## Operating conditions
 
 | quantity | min | typ | max | unit |
 |---|---|---|---|---|
 | VDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 70 | C |
-| IBIAS | | 250 | | nA |
+| IBIAS | 62.5 | 250 | 250 | nA |
 | VCM | | 0.75 | | V |
 | ADC sample load | | 1 | | pF |
 | TPIN load | | 2 | | pF |
-| evaluation rate | | 100 | | kHz |
+| evaluation rate | 25 (IBIAS/4) | 100 | 100 | kHz |
 
 ## Characteristics
 
-All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit 036abc8, verdict
+All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit c490f71, verdict
 `SIGNOFF PASS` for every configuration). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches)
 and the drawn row array (16 rows, the injection unit and the column line) simulated from their extracted netlists,
-with the write driver and the test mux as schematics, and the control logic as its gate netlist in Icarus (column
-and testmode benches) or as transistors (the logic_spice deck). "Schematic" means every block from its schematic.
+with the write driver and the test mux as schematics, and the control logic as its gate netlist in Icarus (column,
+testmode, powerdown and lowrate benches) or as transistors (the logic_spice deck and the logic-only deck beside the
+powerdown and lowrate benches). "Schematic" means every block from its schematic.
 Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | parameter | condition | min | typ (tt) | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| step per count | 1.2 V, 27 C | | 25.09 | | 24.5 to 25.5 | mV | extracted |
-| step per count | five corners | 22.57 | | 27.60 | | mV | extracted |
-| VOUT at count 0 | five corners | 0.7509 | 0.7513 | 0.7517 | | V | extracted |
-| INL, counts 0 to 16 | five corners, gain and offset removal | | 0.0008 | 0.0011 | 0.25 | LSB | extracted |
-| settling, 2 us after t0 | five corners, worst count | 0.006 | 0.006 | 0.021 | 2 | mV | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0031 | -0.0007 | 0.0018 | 0.02 (own) | mV/us | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0010 | 0.0009 | 0.0040 | | mV/us | extracted |
-| phase margin, ADC load | five corners | 78.0 | 81.1 | 85.1 | 55 | deg | extracted |
-| phase margin, mux and pin load | five corners | 75.7 | 79.2 | 82.2 | 55 | deg | extracted |
-| phase margin, reset phase | five corners, feedback factor one, pin load | 67.2 | 68.8 | 70.2 | 55 | deg | extracted |
+| step per count | 1.2 V, 27 C |  | 25.09 |  | 24.5 to 25.5 | mV | extracted |
+| step per count | five corners | 22.57 |  | 27.60 |  | mV | extracted |
+| VOUT at count 0 | five corners | 0.7509 | 0.7513 | 0.7517 |  | V | extracted |
+| INL, counts 0 to 16 | five corners, gain and offset removal |  | 0.0007 | 0.0011 | 0.25 | LSB | extracted |
+| settling, 2 us after t0 | five corners, worst count | 0.005 | 0.005 | 0.016 | 2 | mV | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0028 | -0.0005 | 0.0021 | 0.02 (own) | mV/us | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0019 | 0.0009 | 0.0030 |  | mV/us | extracted |
+| phase margin, ADC load | five corners | 77.8 | 81.0 | 85.0 | 55 | deg | extracted |
+| phase margin, mux and pin load | five corners | 75.5 | 79.0 | 82.0 | 55 | deg | extracted |
+| phase margin, reset phase | five corners, feedback factor one, pin load | 66.9 | 68.5 | 70.0 | 55 | deg | extracted |
 | OTA DC gain | five corners | 66.1 | 68.7 | 71.1 | 60 | dB | schematic |
-| output offset, mean and 3 sigma | five corners, 30 samples each | -4.66 | | 7.33 | 15 | mV | extracted |
-| INL under mismatch, counts 0, 8, 16 | five corners, every sample | | | 0.014 | 0.25 | LSB | extracted |
-| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -0.19 | | 0.89 | 2 | % | extracted |
-| closed-loop gain per count against VDD/48 | five corners, nominal devices | 1.002 | 1.003 | 1.005 | 0.98 to 1.02 (own) | | extracted |
-| row unit, charge per VDD step on COL | tt, ss_cold, ff_hot | 5.95 | 6.55 | 7.15 | | fF | extracted array |
+| output offset, mean and 3 sigma | five corners, 30 samples each | -4.95 |  | 7.67 | 15 | mV | extracted |
+| INL under mismatch, counts 0, 8, 16 | five corners, every sample |  |  | 0.014 | 0.25 | LSB | extracted |
+| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -0.22 |  | 0.93 | 2 | % | extracted |
+| closed-loop gain per count against VDD/48 | five corners, nominal devices | 1.002 | 1.003 | 1.005 | 0.98 to 1.02 (own) |  | extracted |
+| row unit, charge per VDD step on COL | tt, ss_cold, ff_hot | 5.95 | 6.55 | 7.15 |  | fF | extracted array |
 | ACT edge of a row holding zero, charge on COL | tt, ss_cold, ff_hot, worst row and edge | 0.0011 | 0.0012 | 0.0013 | 0.05 (own) | LSB | extracted array |
-| column power | 1.2 V, 27 C, 100 kHz | | 3.16 | | 5 | uW | extracted |
-| column power | five corners, 100 kHz | 2.77 | | 4.35 | | uW | extracted |
-| logic's share of the power | five corners, 100 kHz | 0.014 | 0.037 | 0.745 | | uW | logic as transistors |
-| output noise (estimate) | five corners | 364 | 386 | 428 | | uV rms | extracted |
-| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0041 | -0.0018 | -0.0003 | 2.5 | mV | extracted |
-| test mode against normal mode | five corners, worst count | | 0.041 | 0.046 | 0.5 | LSB | extracted |
+| column power | 1.2 V, 27 C, 100 kHz |  | 3.16 |  | 5 | uW | extracted |
+| column power | five corners, 100 kHz | 2.77 |  | 4.38 |  | uW | extracted |
+| logic's share of the power | five corners, 100 kHz | 0.015 | 0.039 | 0.778 |  | uW | logic as transistors |
+| sleep current, 50 to 70 us into power-down, inputs idle | 1.2 V, 27 C | | 20.3 | | 50 (own) | nA | extracted, logic as transistors |
+| sleep current, analog share | 1.2 V, 27 C | | 2.42 | | 10 (own) | nA | extracted |
+| sleep current, logic share | 1.2 V, 27 C | | 17.9 | | | nA | logic as transistors |
+| sleep current | five corners | 1.52 | | 629 | | nA | extracted, logic as transistors |
+| sleep current, analog share | five corners | 0.156 | | 88.7 | | nA | extracted |
+| sleep current, logic share | five corners | 1.37 | | 541 | | nA | logic as transistors |
+| VOUT against VCM while asleep | five corners, idle and with ACT running | -0.062 | | -0.001 | ±2 (own) | mV | extracted |
+| wake evaluation against the same count before PD | five corners, EVAL 10 us after PD falls | -1.3e-04 | | 2.7e-05 | ±0.5 (own) | LSB | extracted |
+| column power, IBIAS/2 at 100 kHz | 1.2 V, 27 C | | 1.63 | | 2 (own) | uW | extracted |
+| column power, IBIAS/4 at 25 kHz | 1.2 V, 27 C | | 0.82 | | 1 (own) | uW | extracted |
+| output noise (estimate) | five corners | 364 | 386 | 428 |  | uV rms | extracted |
+| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0020 | -0.0006 | 0.0013 | 2.5 | mV | extracted |
+| test mode against normal mode | five corners, worst count |  | 0.042 | 0.046 | 0.5 | LSB | extracted |
 | injection step at TPIN | five corners | 0.999 | 1.001 | 1.002 | 0.75 to 1.25 | LSB | extracted |
-| recovery after the mux steps | five corners | | 0.011 | 0.015 | 0.5 | LSB | extracted |
-| TPIN settling, count 16, test mode | five corners | 0.04 | 0.11 | 0.35 | 2 | mV | extracted |
-| model against transistors at the hold | five corners, counts 0 to 16 | | 0.034 | 0.051 | 3 | mV | model and extracted |
+| recovery after the mux steps | five corners |  | 0.011 | 0.015 | 0.5 | LSB | extracted |
+| TPIN settling, count 16, test mode | five corners | 0.03 | 0.11 | 0.36 | 2 | mV | extracted |
+| model against transistors at the hold | five corners, counts 0 to 16, IBIAS and IBIAS/4 |  | 0.075 | 0.117 | 3 | mV | model and extracted |
 
 The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The column is simulated from a supply
 ramp with its cells in seeded power-up states, and the weights are written through the write port. VOUT holds
 still from the settling instant to the hold: at count 0, where nothing should move it, its drift is under 0.004
 mV/us at every corner, about 1 pA into the column line. Column power counts VDD's average current over whole
 evaluation cycles, the charge taken from the ACT lines and the logic's own supply current, which rises from
-0.037 uW at tt to 0.75 uW at ff_hot (1.32 V, 70 C).
+0.039 uW at tt to 0.78 uW at ff_hot (1.32 V, 70 C).
 
 The gain is set by the drawn units. The column line over each row unit adds about 0.22 fF between COL and the
 unit's plate, so a drawn row unit moves 6.55 fF times VDD at tt against 6.32 fF for the kit's bare unit, and Cf is
@@ -119,6 +155,31 @@ ACT edge of a row holding zero moves at most 0.0013 LSB, so the weight alone dec
 ![loop gain and phase with the ADC load](loop-gain.png)
 
 ![output noise density in evaluation](noise.png)
+
+## Power against rate and bias
+
+The column's power follows its bias, because the logic's share is small at every corner but ff_hot. The table
+gives each characterised operating point with its margins at the worst of the five corners (the loop and
+settling from the extracted core and array, Rz·gm2 from the schematic).
+
+| | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
+|---|---|---|---|---|
+| power at tt, with the logic (uW) | 3.16 | 1.63 | 0.82 | 5, 2 (own), 1 (own) |
+| power over the five corners (uW) | 2.77 to 4.38 | 1.42 to 2.63 | 0.708 to 1.72 | |
+| the logic's share at tt (uW) | 0.0391 | 0.0381 | 0.0255 | |
+| counts read wrong, five corners | 0 | 0 | 0 (with the wake) | 0 |
+| INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0012 | 0.25 |
+| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.056 | 0.069 | 2 |
+| phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.4 | 55 |
+| phase margin, mux and pin, least (deg) | 75.5 | 78.9 | 81.8 | 55 |
+| phase margin, reset phase, least (deg) | 66.9 | 70.9 | 74.2 | 55 |
+| loop crossover, ADC load, tt (MHz) | 1.63 | 0.88 | 0.46 | |
+| Rz·gm2 with MZ1 and MZ2, tt (corners), schematic | 3.94 (3.57 to 4.45) | 4.20 (3.81 to 4.73) | 4.43 (4.04 to 4.98) | |
+| Rz·gm2 with MZ1 alone (test mode), tt, schematic | 9.66 | 10.29 | 10.86 | |
+| output noise estimate, tt (uV rms) | 386 | | 407 | |
+| PD falling to NB within 1 %, five corners (us) | 1.33 to 1.86 | | 2.63 to 5.37 | |
+
+![column power at the three operating points, five corners](power.png)
 
 ## Test mode
 
@@ -164,18 +225,35 @@ returns to VCM + OFFSET with RESET_TAU. TPIN follows the mux (VOUT, VCM, VRZ + V
 TPIN_IDLE (0 V) while TEST is low. The noise is one Gaussian draw per evaluation from SEED, of NOISE_RMS, and can
 be switched off with NOISE_ON.
 
-The model bench (`make model`, or `signoff sim signoff/column.toml model --corner C`) takes the parameters
-from block runs of the extracted core and row array at the same corner. In the CI run above they were:
+The model also takes PD and BIAS_SCALE. While column_ctrl's SLEEP line is high VOUT is parked at VCM, and an
+evaluation whose t0 comes while asleep, or less than WAKE after the wake, reads VCM + OFFSET whatever its count,
+because the amplifier has no bias yet when the plates move (the transistor benches run only evaluations that start
+after the wake). BIAS_SCALE is IBIAS against its nominal 250 nA, from 0.25 to 1 (anything else stops
+elaboration). TAU, SLEW, RESET_TAU and WAKE are given at full bias and TAU_QUARTER, SLEW_QUARTER,
+RESET_TAU_QUARTER and WAKE_QUARTER at IBIAS/4, and between them the model interpolates each time constant linearly
+in 1/BIAS_SCALE and the slew rate linearly in BIAS_SCALE. WAKE is the later of VOUT's return within 0.5 LSB of its
+reset level and NB's within 1 % of its awake level, from the transistor run's sleep and wake.
+
+The model bench (`make model`, or `signoff sim signoff/column.toml model --corner C`) takes the parameters from
+block runs of the extracted core and row array at the same corner, at IBIAS with the 100 kHz timing and at IBIAS/4
+with the 25 kHz timing, and compares one count sweep at each bias with the transistor column. In the CI run above
+they were:
 
 | parameter | tt | ss_cold | ff_hot | sf_hot | fs_cold | unit |
 |---|---|---|---|---|---|---|
-| GAIN | 1.0035 | 1.0047 | 1.0021 | 1.0032 | 1.0037 | |
+| GAIN | 1.0034 | 1.0046 | 1.0020 | 1.0032 | 1.0036 |  |
 | OFFSET | 1.32 | 0.97 | 1.72 | 1.18 | 1.42 | mV |
-| TAU | 48.6 | 57.2 | 44.4 | 58.7 | 41.6 | ns |
-| SLEW | 0.857 | 0.906 | 0.961 | 0.859 | 0.860 | V/us |
+| TAU | 48.5 | 56.9 | 44.6 | 58.5 | 41.7 | ns |
+| SLEW | 0.855 | 0.903 | 0.951 | 0.857 | 0.852 | V/us |
 | RESET_TAU | 194 | 196 | 191 | 177 | 211 | ns |
+| WAKE | 1.61 | 1.45 | 1.66 | 1.86 | 1.34 | us |
+| TAU_QUARTER | 204 | 237 | 201 | 258 | 178 | ns |
+| SLEW_QUARTER | 0.217 | 0.209 | 0.243 | 0.219 | 0.214 | V/us |
+| RESET_TAU_QUARTER | 743 | 746 | 719 | 672 | 808 | ns |
+| WAKE_QUARTER | 4.09 | 4.04 | 3.42 | 5.34 | 2.56 | us |
 | NOISE_RMS | 386 | 364 | 428 | 410 | 368 | uV |
-| worst error at the hold | 0.034 | 0.025 | 0.045 | 0.051 | 0.021 | mV |
+| worst error at the hold, IBIAS | 0.036 | 0.025 | 0.041 | 0.052 | 0.022 | mV |
+| worst error at the hold, IBIAS/4 | 0.075 | 0.080 | 0.084 | 0.117 | 0.101 | mV |
 
 The module's defaults are the typical figures.
 
@@ -190,15 +268,22 @@ by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corn
 
 | figure | value |
 |---|---|
-| worst setup slack, slow and fast corners, 5% derate | 489.05 ns |
-| worst hold slack | 0.111 ns |
+| worst setup slack, slow and fast corners, 5% derate | 489.03 ns |
+| worst hold slack | 0.127 ns |
 | router DRC violations and unrouted nets | 0 |
-| cells (Yosys, for the benches) | 141, 1292 transistors |
+| cells (Yosys, for the benches) | 140, 1342 transistors |
+
+The power-down latch is the kit's sg13g2_dllrq_1, placed by name: open while EVAL is low, D = PD and not TEST,
+cleared by RST_N. SLEEP is its output AND PD AND not TEST, so PD falling or TEST rising wakes the column without
+waiting for the latch. PD is a false path in the flow's constraints, and so is TEST through the open latch, since
+TEST moves only in the long reset phases. The latch's own paths are timed.
 
 The synthesised netlist as transistors writes both values into rows 0 and 15 of the extracted array and reads them
-back at every corner with no error (the logic_spice deck of the column bench, CI run above). A self-checking testbench runs column_ctrl inside the model through
-normal writes and evaluations and the whole test sequence, checking the mux select, TPIN, the thermometer code,
-both clears, TDONE and the write port's return at every step (no failure in the CI run). A reset test in Icarus
+back at every corner with no error (the logic_spice deck of the column bench, CI run above), and then holds PD. A self-checking testbench runs column_ctrl inside the model through
+normal writes and evaluations, the whole test sequence and power-down, checking the mux select, TPIN, the
+thermometer code, both clears, TDONE, the write port's return, VOUT parked asleep, writes ignored asleep, PD rising
+during an evaluation, evaluations before and after the wake time, and PD ignored in test mode (no failure in the CI
+run). A reset test in Icarus
 finds no unknown output after reset.
 
 ## Layout
