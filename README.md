@@ -141,7 +141,7 @@ Before the modes were built, CI took 1403 to 1514 s on 8 cores, over the 20 minu
 changes cut it: logic_spice runs at the configuration's relative tolerance of 1e-4 again, with the bench's drivers on
 a supply that is up from t = 0 (note "logic_spice stopped in the ramp with the whole array"); the testmode bench
 runs its normal-mode counts as a second deck beside the test run; and the model bench runs its transistor runs side
-by side. A clean-clone CI run of commit be50f25, which made those three changes alone, took BE50Q s on an otherwise
+by side. A clean-clone CI run of commit be50f25, which made those three changes alone, took 1164 s on an otherwise
 idle machine (and 1332 s in a run that shared the machine with other work), every configuration `SIGNOFF PASS`.
 
 The modes then added the powerdown and lowrate benches, the loop, ota and noise benches at two more biases and the
