@@ -19,13 +19,18 @@ def of_kind(evaluations, kind):
     return [evaluation for evaluation in evaluations if evaluation.kind == kind]
 
 
-def column(columns, vdd, evaluations):
-    lsb = nominal_lsb(vdd)
+def count_sweep(columns, evaluations):
+    """The count sweep's evaluations, their counts and their held levels; every count from 0 to 16 once."""
     sweep = of_kind(evaluations, "count")
     counts = [evaluation.expected for evaluation in sweep]
-    volts = [held(columns, evaluation) for evaluation in sweep]
     if sorted(counts) != list(range(17)):
         raise MeasureError("the count sweep must read every count from 0 to 16 once")
+    return sweep, counts, [held(columns, evaluation) for evaluation in sweep]
+
+
+def column(columns, vdd, evaluations):
+    lsb = nominal_lsb(vdd)
+    sweep, counts, volts = count_sweep(columns, evaluations)
     zero, full = volts[counts.index(0)], volts[counts.index(16)]
 
     readback = of_kind(evaluations, "readback")

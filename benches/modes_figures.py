@@ -1,4 +1,4 @@
-from figures import held, of_kind
+from figures import count_sweep, held, of_kind
 from measure import (MeasureError, count_misses, decode, figure, inl, nominal_lsb, step_per_count, value_at,
                      worst)
 
@@ -83,11 +83,7 @@ def powerdown(columns, vdd, sequence):
 def sweep(columns, vdd, evaluations, wake=None):
     """A count sweep's figures, and the wake evaluation's against count 16 when the sweep sleeps once."""
     lsb = nominal_lsb(vdd)
-    counted = of_kind(evaluations, "count")
-    counts = [evaluation.expected for evaluation in counted]
-    volts = [held(columns, evaluation) for evaluation in counted]
-    if sorted(counts) != list(range(17)):
-        raise MeasureError("the count sweep must read every count from 0 to 16 once")
+    counted, counts, volts = count_sweep(columns, evaluations)
     settle = [abs(value_at(columns, "v(vout)", evaluation.settle) - value_at(columns, "v(vout)", evaluation.hold))
               for evaluation in counted]
     misses = len(count_misses(counts, volts, lsb))

@@ -150,9 +150,9 @@ bench's normal-mode references read cells powered up holding one instead of writ
 mismatch bench's transistor runs do), and the mismatch deck takes steps of up to 200 ns, which moved the nominal
 offset by 0.03 mV. CI on commit c490f71 took 1592 s: 1360 s for the column configuration's rows, run eight at a
 time, and 194 s for its four planted faults. The CPU time of each bench is in the table under Benches. A later
-clean-clone CI run of commit 5a3e87c (the model's default parameters at its typical block runs, the power figure's
-helper shared by the column and lowrate commands, and documents) passed in 1522 s with every figure of the table
-the same and only the CPU times different.
+clean-clone CI run of commit 5a3e87c (the model's default parameters at its typical block runs, one power function
+for the column and lowrate commands, and documents) passed in 1522 s with every figure of the table the same and
+only the CPU times different.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient,
 so the noise bench adds .noise in evaluation, .noise in the reset state (frozen when RST opens) and kT/C on Cf in
