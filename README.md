@@ -255,7 +255,8 @@ PD raised in the middle of an evaluation, 70 us asleep with EVAL, ACT and CLK id
 and every ACT line running, PD released, the evaluation whose EVAL rises 10 us later, the pattern read back from its
 ones and from its zeros, and all ones written and count 16 read. Beside it, column_ctrl alone as transistors
 (`benches/logic_modes.sp`) is held in power-down with its inputs idle for the logic's own current, which Icarus
-can't give. The sleep current is the average from 50 to 70 us into the sleep. In the CI run named under Results:
+can't give. The sleep current is the average from 50 to 70 us into the sleep. In the CI run named under Results
+(extracted core and array, the logic's share from its transistors):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | limit |
 |---|---|---|---|---|---|---|
@@ -289,6 +290,7 @@ falls, settling judged 8 us after t0) with one sleep and a wake evaluation 40 us
 at IBIAS/2 at the 100 kHz timing. The loop bench repeats its three loops at IBIAS/2 and IBIAS/4 on the extracted
 core, the ota bench prints Rz·gm2 at each bias on the schematic (the extracted core's devices can't be named), and
 the noise bench repeats its estimate at IBIAS/4. Power counts the logic at its rate from the same logic-only deck.
+In the CI run named under Results (extracted core and array, Rz·gm2 from the schematic):
 
 | | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
 |---|---|---|---|---|

@@ -61,7 +61,8 @@ while CLK is low.
 | first evaluation after PD falls | EVAL may rise once NB is back; characterised with EVAL rising 10 us after PD falls at 100 kHz and 40 us after at 25 kHz |
 | TEST high | PD is ignored, because the tester owns the column |
 
-VOUT itself moves by less than 0.5 LSB on a wake (back within 0.12 us at every corner), because the closed
+The wake figures come from the powerdown and lowrate benches on the extracted core and array in the CI run named
+under Characteristics. VOUT itself moves by less than 0.5 LSB on a wake (back within 0.12 us at every corner), because the closed
 reset switch holds it near VCM while the amplifier has no bias, so EVAL must wait for the bias instead. The
 real-number model loses an evaluation whose t0 comes before its wake time; on the transistors only the 10 us and
 40 us gaps above were run.
