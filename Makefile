@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 STIMULI := benches/column_stimulus.inc benches/mismatch_stimulus.inc benches/testmode_stimulus.inc benches/testmode_normal_stimulus.inc \
 	benches/logic_spice_stimulus.inc benches/array_stimulus.inc \
-	benches/powerdown_stimulus.inc benches/logic_modes_stimulus.inc
+	benches/powerdown_stimulus.inc benches/logic_modes_stimulus.inc benches/macro_stimulus.inc
 
 .PHONY: all logic generated column test unit signoff clean
 
@@ -25,23 +25,33 @@ benches/%_stimulus.inc: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $* $@
 
 # LOGIC
+# column_ctrl is placed and routed by the OpenROAD flow, and every view of the logic comes from the flow's final
+# netlist: its SPICE subcircuit for LVS and the transistor benches, and its gate-level netlist for Icarus. Every flow
+# run empties the flow's work folder, so the netlist and the layout are copied out of it.
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC_PORTS := clk rst_n eval test we waddr[3:0] wdata act0 pd wl[15:0] pre_n wen din rst rstb \
 	sel[3:0] selb[3:0] testb inj tdone sleep sleepb
 
 STDCELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/column_ctrl/base
+FLOW_INPUTS := rtl/column_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 
-logic: $(BUILD)/logic/column_ctrl.sp $(BUILD)/logic/column_ctrl_cosim.vvp
+logic: $(BUILD)/logic/column_ctrl.sp $(BUILD)/logic/column_ctrl.gds $(BUILD)/logic/column_ctrl_cosim.vvp
 
-$(BUILD)/logic/column_ctrl.sp: rtl/column_ctrl.sv rtl/synth.tcl rtl/netlist_spice.py
+$(BUILD)/logic/column_ctrl.v $(BUILD)/logic/column_ctrl.gds &: $(FLOW_INPUTS)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	sh flow/run.sh
 	mkdir -p $(BUILD)/logic
-	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -c rtl/synth.tcl
-	$(PYTHON) rtl/netlist_spice.py $(BUILD)/logic/column_ctrl.v $(STDCELL_SPICE) --ports "$(LOGIC_PORTS)" -o $@
+	cp $(FLOW_RESULTS)/6_final.v $(BUILD)/logic/column_ctrl.v
+	klayout -zz -r flow/label_straps.py -rd routed=$(FLOW_RESULTS)/6_final.def -rd source=$(FLOW_RESULTS)/6_final.gds \
+	  -rd output=$(BUILD)/logic/column_ctrl.gds
+
+$(BUILD)/logic/column_ctrl.sp: $(BUILD)/logic/column_ctrl.v rtl/netlist_spice.py
+	$(PYTHON) rtl/netlist_spice.py $< $(STDCELL_SPICE) --ports "$(LOGIC_PORTS)" -o $@
 
 # The gate-level netlist as the long benches run it in Icarus through d_cosim. The kit's cell Verilog draws
 # "sorry: ifnone" warnings, since its timing is not used.
-$(BUILD)/logic/column_ctrl_cosim.vvp: benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.sp
+$(BUILD)/logic/column_ctrl_cosim.vvp: benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.v
 	iverilog -g2012 -s column_ctrl_cosim -o $@ benches/column_ctrl_cosim.sv $(BUILD)/logic/column_ctrl.v \
 	  $(STDCELL_VERILOG) 2> $(BUILD)/logic/iverilog.log || { cat $(BUILD)/logic/iverilog.log >&2; exit 1; }
 
@@ -59,10 +69,16 @@ rtl-test: logic
 # LAYOUT
 .PHONY: layout
 all: layout
-layout: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds $(BUILD)/gds/write_driver.gds $(BUILD)/gds/test_mux.gds \
+	$(BUILD)/gds/cim_column.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/draw.py
 $(BUILD)/gds/row_array.gds: layout/rows.py layout/draw.py
+$(BUILD)/gds/write_driver.gds: layout/write_driver.py layout/draw.py
+$(BUILD)/gds/test_mux.gds: layout/test_mux.py layout/draw.py
+# The macro, and its LEF beside it.
+$(BUILD)/gds/cim_column.gds: layout/column.py layout/draw.py $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds \
+	$(BUILD)/gds/write_driver.gds $(BUILD)/gds/test_mux.gds $(BUILD)/logic/column_ctrl.gds
 
 # Each drawing gets a temporary folder of its own: the kit's PCell library writes its preprocessed modules under
 # a fixed name in TMPDIR and removes them, so two KLayout runs started together, as in the planted faults' builds,
@@ -74,9 +90,10 @@ $(BUILD)/gds/%.gds:
 
 # The committed pictures of the layouts; remade by hand after a layout change.
 .PHONY: layout-plot
-layout-plot: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds
+layout-plot: $(BUILD)/gds/core.gds $(BUILD)/gds/row_array.gds $(BUILD)/gds/cim_column.gds
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/core.gds doc/core-layout.png
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/row_array.gds doc/row-array-layout.png --width 700 --window=-0.5,-0.5,11,18.2
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/cim_column.gds doc/macro-layout.png --width 900
 
 # CHECKS
 unit: all rtl-test

@@ -1,4 +1,4 @@
-// The synthesised column_ctrl behind one input vector and two output vectors, for ngspice's d_cosim.
+// The routed column_ctrl behind one input vector and two output vectors, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
 // d_cosim's Icarus bridge keeps one 32-bit word of each port, and with 34 outputs in one vector
@@ -22,24 +22,18 @@ module column_ctrl_cosim (
     .eval   (pins_in[9]),
     .test   (pins_in[8]),
     .we     (pins_in[7]),
-    .\waddr[0] (waddr[0]),
-    .\waddr[1] (waddr[1]),
-    .\waddr[2] (waddr[2]),
-    .\waddr[3] (waddr[3]),
+    .waddr  (waddr),
     .wdata  (pins_in[2]),
     .act0   (pins_in[1]),
     .pd     (pins_in[0]),
-    .\wl[0] (wl[0]), .\wl[1] (wl[1]), .\wl[2] (wl[2]), .\wl[3] (wl[3]),
-    .\wl[4] (wl[4]), .\wl[5] (wl[5]), .\wl[6] (wl[6]), .\wl[7] (wl[7]),
-    .\wl[8] (wl[8]), .\wl[9] (wl[9]), .\wl[10] (wl[10]), .\wl[11] (wl[11]),
-    .\wl[12] (wl[12]), .\wl[13] (wl[13]), .\wl[14] (wl[14]), .\wl[15] (wl[15]),
+    .wl     (wl),
     .pre_n  (pins_out[15]),
     .wen    (pins_out[14]),
     .din    (pins_out[13]),
     .rst    (pins_out[12]),
     .rstb   (pins_out[11]),
-    .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
-    .\selb[0] (selb[0]), .\selb[1] (selb[1]), .\selb[2] (selb[2]), .\selb[3] (selb[3]),
+    .sel    (sel),
+    .selb   (selb),
     .testb  (pins_out[2]),
     .inj    (pins_out[1]),
     .tdone  (pins_out[0]),

@@ -23,5 +23,9 @@ xdut VDD 0 IBIAS VCM CLK EVAL
 + RST_N WADDR0 WADDR1 WADDR2 WADDR3 WDATA WE TEST PD VOUT TPIN TDONE cim_column
 
 * LOADS
+* about 200 um of Metal3 from the macro's edge to the ADC's input, and about 500 um of the bias line that later
+* tiles share
+xwire_vout VOUT 0 cparasitic c=20f
+xwire_ibias IBIAS 0 cparasitic c=50f
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 xpin TPIN 0 cap_cmim w=36.5u l=36.5u

@@ -11,6 +11,9 @@ import stimulus  # noqa: E402
 from stimulus import SEQUENCES  # noqa: E402
 
 
+READ_LEAD = 20e-9  # VOUT is read this long before an ACT edge
+
+
 def held(columns, evaluation):
     return value_at(columns, "v(hold)", evaluation.read)
 
@@ -141,13 +144,42 @@ def logic_spice(columns, vdd, evaluations):
     return [figure("weight_errors", int(weight_errors)), figure("zero_v", zero)]
 
 
+def macro(columns, vdd, evaluations):
+    counts = {evaluation.expected: evaluation for evaluation in of_kind(evaluations, "count")}
+    coupling = of_kind(evaluations, "coupling")
+    if sorted(counts) != [0, 16] or len(of_kind(evaluations, "count")) != 2 or len(coupling) != 1:
+        raise MeasureError("counts 0 and 16 and one evaluation of zero weights under ACT are expected")
+    zero, full = held(columns, counts[0]), held(columns, counts[16])
+    step = step_per_count([0, 16], [zero, full])
+    if step <= 0:
+        raise MeasureError("VOUT does not fall from count 0 to count 16")
+    vcm = value_at(columns, "v(vcm)", counts[0].read)
+
+    # Each row's ACT edge moves VOUT by its charge on COL; VOUT is read just before that edge and just before the
+    # next one (the hold after the last).
+    turn = coupling[0]
+    if turn.stagger <= 0 or len(turn.rows) < 2:
+        raise MeasureError("the coupling evaluation must raise its ACT lines one at a time")
+    readings = [turn.edge(index) - READ_LEAD for index in range(len(turn.rows))] + [turn.hold]
+    levels = [value_at(columns, "v(vout)", time) for time in readings]
+    charges = [(before - after) / step for before, after in zip(levels, levels[1:])]
+    return [
+        figure("step_mv", step * 1e3),
+        figure("step_error_pct", (step / nominal_lsb(vdd) - 1) * 100),
+        figure("zero_mv", (zero - vcm) * 1e3),
+        figure("coupling_lsb", worst(charges)),
+        figure("coupling_row", turn.rows[charges.index(worst(charges))]),
+        figure("coupling_all_lsb", (levels[0] - levels[-1]) / step),
+    ]
+
+
 def array(columns, vdd, edges):
     return array_bench.figures(columns, vdd, edges)
 
 
 # The post scripts of the deck benches, each with the events it reads; the column and testmode commands call
 # column(), logic_spice() and testmode() themselves.
-BENCHES = {"mismatch": mismatch, "array": array}
+BENCHES = {"mismatch": mismatch, "array": array, "macro": macro}
 EVENTS = {"array": lambda: array_bench.schedule()[1]}
 
 

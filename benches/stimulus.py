@@ -26,6 +26,7 @@ IBIAS = 250e-9
 SLEEP_DEPTH = 50e-6       # the sleep current is averaged from this long after entry
 SLEEP_IDLE = 70e-6        # asleep with EVAL, ACT and CLK idle
 WAKE_LEAD = 10e-6         # PD falling to the next EVAL rising, at full rate
+ACT_STAGGER = 0.45e-6     # one row's ACT edge to the next when they are raised in turn, about two loop time constants
 
 BENCH_INPUTS = ["CLK", "RST_N", "EVAL", "WE", "WADDR0", "WADDR1", "WADDR2", "WADDR3", "WDATA", "TEST", "PD"]
 ACT_LINES = [f"ACT{row}" for row in range(ROWS)]
@@ -58,6 +59,7 @@ class Evaluation:
     kind: str
     act_release: float = None
     timing: Timing = NORMAL
+    stagger: float = 0.0      # each row's ACT rises this long after the one before, in row order
 
     def __post_init__(self):
         if self.act_release is None:
@@ -66,6 +68,10 @@ class Evaluation:
     @property
     def t0(self):
         return self.start + self.timing.act_delay
+
+    def edge(self, index):
+        """When the ACT line of the index-th row rises."""
+        return self.t0 + index * self.stagger
 
     @property
     def fall(self):
@@ -143,14 +149,16 @@ class Sequence:
             time += CLK_PERIOD
         self.now = time - CLK_PERIOD + SETUP + CLK_PERIOD / 2
 
-    def evaluate(self, rows, expected, kind, act_release=None):
+    def evaluate(self, rows, expected, kind, act_release=None, stagger=0.0):
         """One evaluation cycle, from EVAL rising to the end of its reset phase."""
         line, start = self.timeline, self.now
-        evaluation = Evaluation(start, tuple(sorted(rows)), expected, kind, act_release, self.timing)
+        evaluation = Evaluation(start, tuple(sorted(rows)), expected, kind, act_release, self.timing, stagger)
+        if evaluation.edge(len(rows)) > evaluation.hold:
+            raise ValueError(f"{kind}: the staggered ACT edges run past the hold")
         line.set("EVAL", start, 1)
         line.set("SAMPLE", evaluation.t0, 1)
-        for row in rows:
-            line.set(f"ACT{row}", evaluation.t0, 1)
+        for index, row in enumerate(evaluation.rows):
+            line.set(f"ACT{row}", evaluation.edge(index), 1)
         line.set("SAMPLE", evaluation.hold, 0)
         line.set("EVAL", evaluation.fall, 0)
         for row in rows:
@@ -358,29 +366,45 @@ def logic_modes_sequence():
     return sequence
 
 
+def macro_sequence():
+    """Count 0 with every cell holding zero, then each ACT line raised over them in turn, all ones written, and
+    count 16."""
+    sequence = Sequence(start=6e-6)
+    sequence.power_up()
+    sequence.evaluate([], 0, "count")
+    sequence.evaluate(list(range(ROWS)), 0, "coupling", stagger=ACT_STAGGER)
+    sequence.write([(row, 1) for row in range(ROWS)])
+    sequence.idle(EVAL_PERIOD - EVAL_HIGH)
+    sequence.evaluate(list(range(ROWS)), ROWS, "count")
+    return sequence
+
+
 LOGIC_SPICE_ROWS = (0, 15)
 SEQUENCES = {"column": column_sequence, "mismatch": mismatch_sequence, "testmode": testmode_sequence,
              "testmode_normal": testmode_normal_sequence, "logic_spice": logic_spice_sequence,
-             "powerdown": powerdown_sequence, "logic_modes": logic_modes_sequence}
-READ_ONES = {"testmode_normal"}    # benches with logic whose cells power up holding one and are never written
+             "powerdown": powerdown_sequence, "logic_modes": logic_modes_sequence,
+             "macro": macro_sequence}
+# Benches with logic whose cells all power up holding one value: the normal-mode references read ones that are never
+# written, and the macro starts from zeros.
+POWER_UP = {"testmode_normal": 1, "macro": 0}
 LOGIC = {"column": True, "mismatch": False, "testmode": True, "testmode_normal": True, "logic_spice": True,
-         "powerdown": True, "logic_modes": True}
+         "powerdown": True, "logic_modes": True, "macro": True}
 BENCH_ROWS = {"column": range(ROWS), "mismatch": range(ROWS), "testmode": range(ROWS), "testmode_normal": range(ROWS),
-              "logic_spice": LOGIC_SPICE_ROWS, "powerdown": range(ROWS), "logic_modes": [0]}
+              "logic_spice": LOGIC_SPICE_ROWS, "powerdown": range(ROWS), "logic_modes": [0], "macro": range(ROWS)}
 # A cell's sides as each deck names them. signoff spells a drawn block's inner nets for the blocks that a deck
 # instantiates itself, and benches/spice_run.py does so for the commands' decks.
 CELL_SIDE = {"column": "xdut.xarray.xrow{row}.{side}", "mismatch": "xarray.xrow{row}.{side}",
              "testmode": "xdut.xarray.xrow{row}.{side}", "testmode_normal": "xdut.xarray.xrow{row}.{side}",
              "logic_spice": "xarray.xrow{row}.{side}", "powerdown": "xdut.xarray.xrow{row}.{side}",
-             "logic_modes": None}
+             "logic_modes": None, "macro": "xdut.xarray.xrow{row}.{side}"}
 
 
 def sources(name):
     """The deck lines that drive a committed bench's inputs through kit buffers."""
-    return deck_sources(SEQUENCES[name](), name, BENCH_ROWS[name], LOGIC[name], CELL_SIDE[name], name in READ_ONES)
+    return deck_sources(SEQUENCES[name](), name, BENCH_ROWS[name], LOGIC[name], CELL_SIDE[name], POWER_UP.get(name))
 
 
-def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None, ones=False):
+def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None, level=None):
     """A sequence as deck lines: a kit buffer on each input, the cells' power-up states when the deck holds the
     array (cell_side names a cell's side), the bias and the stop time, and the averaging windows."""
     line = sequence.timeline
@@ -395,10 +419,12 @@ def deck_sources(sequence, title, rows=range(ROWS), logic=True, cell_side=None, 
         lines.append("xinv_eval EVAL_N EVAL VBENCH 0 sg13g2_inv_1")
 
     # A small charge on one side of each cell at t = 0, with the supplies still at zero, decides how it powers up.
-    # The benches that write their weights start from seeded random states; the others read all ones.
-    # Every bench holds the whole array, so every cell gets its state, driven or not.
+    # The benches that write their weights start from seeded random states, the others from one value, all ones
+    # unless the bench names another. Every bench holds the whole array, so every cell gets its state, driven or not.
     if cell_side:
-        states = power_up_states() if logic and not ones else [1] * ROWS
+        if level is None:
+            level = None if logic else 1
+        states = power_up_states() if level is None else [level] * ROWS
         sides = [cell_side.format(row=row, side="q" if states[row] else "qb") for row in range(ROWS)]
         nudges = [f"v({side})={NUDGE}" for side in sides]
         lines += [".ic " + " ".join(nudges[start:start + 4]) for start in range(0, len(nudges), 4)]

@@ -6,7 +6,7 @@ hand calculation only. The second round read the first cut's netlists and wavefo
 corners. The third round read the whole built column (CI on a clean clone, netlists, the extracted core and
 waveforms) with trial decks of its own, and then the plan's new parts: mixed-signal benches, the drawn row array and
 the power-down and low-rate modes. The fourth round read the mixed-signal column and the rewritten modes before
-they were built. Each case below failed the plan or the design as it then stood. The table gives
+they were built. The fifth round read the plan for the column drawn as one macro before the macro was built. Each case below failed the plan or the design as it then stood. The table gives
 the fix we took and the test or run that now covers it. Where the covering part is not built yet, the case stands in
 ``signoff/pending``.
 
@@ -271,3 +271,44 @@ the fix we took and the test or run that now covers it. Where the covering part 
      - powerdown bench: ``sleep_current`` from 50 to 70 us into the sleep with every input idle;
        ``asleep_running`` with EVAL and every ACT line running, and ``sleep_parked`` and ``sleep_weights`` across
        both stretches.
+   * - The logic's LVS reference was not the netlist that the flow routed. The flow synthesises again, resizes and
+       adds clock and hold buffers, so every added cell was in the layout and not in the schematic, and the
+       co-simulation and the transistor benches ran another netlist than the one drawn.
+     - high
+     - The build runs the flow and copies its final Verilog and GDS out of the flow's work folder. The logic's SPICE
+       subcircuit (``rtl/netlist_spice.py``), the co-simulated gate netlist and the macro's layout all come from
+       them, and the project's own Yosys netlist is gone.
+     - ``signoff/macro.toml``: LVS of the flattened macro against ``spice/cim_column.sp`` with the flow's netlist;
+       the column bench's logic_spice deck (row ``logic_weights``); ``make rtl-test``, the co-simulation wrapper
+       against the RTL on the flow's netlist.
+   * - The macro's schematic held ideal elements (the estimated VOUT and IBIAS wire loads in ``cim_column``), which
+       LVS refuses, so the clean macro could not pass and a planted top-level slip could not count as a fault.
+     - high
+     - The subcircuits that LVS reads hold devices only. The two loads lie outside the macro and moved into the bench
+       fixtures (``benches/column_fixture.sp`` and ``benches/macro.sp``). The rows and the injection unit carried no
+       estimated loads any more, since the drawn array replaced them.
+     - macro LVS on the clean macro, then the planted fault ``vout_tpin_swapped`` (VOUT and TPIN swapped at the
+       macro's edge), which LVS catches.
+   * - The logic could not be placed or powered on a 50 um die. About 2,000 um2 of cells exceed such a die, and the
+       kit's stock power grid draws a TopMetal ring 16.5 um outside the core.
+     - high
+     - The die is sized from the synthesis area at a density near 0.6 (67.2 um square), with a power grid of the
+       project's own: Metal1 followpins and Metal4 straps that reach the die's edges, where the macro's Metal5
+       straps meet them, and no ring. The pins sit on the sides that face the rows, the core and the mux, and the
+       macro's bottom edge.
+     - flow bench (rows ``flow_setup``, ``flow_hold`` and ``flow_routing``) on the new floorplan; macro DRC.
+   * - Wordlines fed through to a neighbour column would be driven by two decoders, so a write to one row would
+       fight the other column's pull-down.
+     - high
+     - WL stays inside the column. Only ACT[15:0] is fed through, with a pin at both edges on the same track, and
+       column_ctrl sits below the array, its WL lines rising on Metal3 at the array's left.
+     - macro LVS (WL is no port of ``cim_column``); the row array's own row ``act_coupling`` with the lines fed
+       through; the macro's row ``act_coupling``.
+   * - A macro row can't compare with the column bench's figure, because configurations share no results, and the
+       column bench's full sequence with the logic as transistors is too long for every corner.
+     - medium
+     - The macro's rows judge absolute figures from a short run of its own with the logic as transistors: the step
+       per count against VDD/48, the count-0 level against VCM, and the charge that zero-weight ACT edges put on
+       COL through the top wiring.
+     - macro bench at every corner (rows ``step_per_count``, ``count_zero`` and ``act_coupling``, and
+       ``step_against_supply`` printed).

@@ -1,13 +1,21 @@
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 REPORTS = Path("reports/ihp-sg13g2/column_ctrl/base")
+RESULTS = Path("results/ihp-sg13g2/column_ctrl/base")
 INPUTS = ("rtl/column_ctrl.sv", "flow/config.mk", "flow/constraint.sdc", "flow/corners.tcl",
-          "flow/make_tracks.tcl", "flow/fastroute.tcl")
+          "flow/make_tracks.tcl", "flow/fastroute.tcl", "flow/pdn.tcl", "flow/io.tcl")
+
+# The column's top-level wires reach the pins from the rows, the core and the mux and from below, never from the left
+PIN_SPACING = 1.2
+PIN_EDGES = ("top", "right", "bottom")
+STRAP_LABEL_HEIGHT = 0.1
+TOLERANCE = 0.001  # um
 
 
 class ReportError(Exception):
@@ -66,6 +74,115 @@ def count_drc(text):
     return count
 
 
+def read_pins(text):
+    """Returns the die (left, bottom, right, top) and {pin: (use, [(layer, left, bottom, right, top)])} from a DEF,
+    in um."""
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, flags=re.M)
+    die = re.search(r"^\s*DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;", text, flags=re.M)
+    section = re.search(r"^\s*PINS\s+(\d+)\s*;(.*?)^\s*END\s+PINS", text, flags=re.M | re.S)
+    if not units or not die or not section:
+        raise ReportError("the DEF has no units, no rectangular die or no pins")
+    scale = int(units.group(1))
+    die_box = tuple(int(value) / scale for value in die.groups())
+
+    pins = {}
+    for statement in [part.split() for part in section.group(2).split(";") if part.strip()]:
+        if statement[0] != "-" or len(statement) < 2:
+            raise ReportError(f"unexpected pin statement {' '.join(statement[:6])!r}")
+        name = statement[1]
+        if name in pins:
+            raise ReportError(f"pin {name} given twice")
+        use = "SIGNAL"
+        ports = [{"shapes": [], "origin": None}]
+        words = iter(statement[2:])
+
+        def point():
+            opening, x, y, closing = (next(words) for _ in range(4))
+            if opening != "(" or closing != ")":
+                raise ValueError
+            return int(x), int(y)
+
+        try:
+            for word in words:
+                if word != "+":
+                    continue
+                keyword = next(words)
+                if keyword == "USE":
+                    use = next(words)
+                elif keyword == "PORT":
+                    if ports[-1]["shapes"]:
+                        ports.append({"shapes": [], "origin": None})
+                elif keyword == "LAYER":
+                    layer = next(words)
+                    ports[-1]["shapes"].append((layer, point() + point()))
+                elif keyword in ("FIXED", "PLACED", "COVER"):
+                    ports[-1]["origin"] = point()
+                    orientation = next(words)
+                    if orientation != "N":
+                        raise ReportError(f"pin {name}: orientation {orientation} is not handled")
+        except (StopIteration, ValueError):
+            raise ReportError(f"pin {name}: can't read its shapes or its place") from None
+
+        shapes = []
+        for port in ports:
+            if port["origin"] is None:
+                raise ReportError(f"pin {name} is not placed")
+            x, y = port["origin"]
+            for layer, (left, bottom, right, top) in port["shapes"]:
+                shapes.append((layer, (x + left) / scale, (y + bottom) / scale, (x + right) / scale, (y + top) / scale))
+        if not shapes:
+            raise ReportError(f"pin {name} has no shape")
+        pins[name] = (use, shapes)
+
+    if len(pins) != int(section.group(1)):
+        raise ReportError(f"the DEF announces {section.group(1)} pins and holds {len(pins)}")
+    return die_box, pins
+
+
+def pin_problems(die, pins):
+    """Lists the pins that break the column's floorplan: a signal pin off the die's edge, on the left edge or
+    nearer than PIN_SPACING to the next on its edge, and a supply with no strap from the bottom edge to the top."""
+    left, bottom, right, top = die
+    problems = []
+    edges = {edge: [] for edge in PIN_EDGES}
+    for name, (use, shapes) in sorted(pins.items()):
+        if use in ("POWER", "GROUND"):
+            if not any(low <= bottom + TOLERANCE and high >= top - TOLERANCE for _, _, low, _, high in shapes):
+                problems.append(f"{name} has no strap from the die's bottom edge to its top edge")
+            continue
+        if len(shapes) != 1:
+            problems.append(f"{name} has {len(shapes)} shapes")
+            continue
+        layer, x0, y0, x1, y1 = shapes[0]
+        touches = [edge for edge, on in (("left", x0 <= left + TOLERANCE), ("right", x1 >= right - TOLERANCE),
+                                         ("bottom", y0 <= bottom + TOLERANCE), ("top", y1 >= top - TOLERANCE)) if on]
+        if len(touches) != 1 or touches[0] not in PIN_EDGES:
+            problems.append(f"{name} is on {' and '.join(touches) or 'no'} edge of the die")
+            continue
+        edge = touches[0]
+        edges[edge].append((x0, x1, name) if edge in ("top", "bottom") else (y0, y1, name))
+    for edge, spans in edges.items():
+        spans.sort()
+        for (_, end, name), (start, _, neighbour) in zip(spans, spans[1:]):
+            if start - end < PIN_SPACING - TOLERANCE:
+                problems.append(f"{name} and {neighbour} are {start - end:.3f} um apart on the {edge} edge")
+    return problems
+
+
+def strap_labels(die, pins):
+    """Returns (net, layer, x, y) for a label on every supply strap, just inside the die's bottom edge, where the
+    column's own supply straps meet it."""
+    left, bottom, right, top = die
+    labels = []
+    for name, (use, shapes) in pins.items():
+        if use not in ("POWER", "GROUND"):
+            continue
+        for layer, x0, y0, x1, y1 in shapes:
+            if y0 <= bottom + TOLERANCE and y1 >= top - TOLERANCE:
+                labels.append((name, layer, round((x0 + x1) / 2, 3), bottom + STRAP_LABEL_HEIGHT))
+    return sorted(labels, key=lambda label: label[2])
+
+
 def figures(slacks, unrouted, drc):
     setup = min(slacks[(corner, "setup")] for corner in CORNERS)
     hold = min(slacks[(corner, "hold")] for corner in CORNERS)
@@ -76,16 +193,20 @@ def read_run(work, root):
     reports = work / REPORTS
     corners_report = reports / "6_corners.rpt"
     drc_report = reports / "5_route_drc.rpt"
-    for report in (corners_report, drc_report):
+    final_def = work / RESULTS / "6_final.def"
+    for report in (corners_report, drc_report, final_def):
         if not report.is_file():
             raise ReportError(f"missing report {report}")
 
     # A report older than any input belongs to an earlier run.
     newest_input = max((root / name).stat().st_mtime for name in INPUTS)
-    for report in (corners_report, drc_report):
+    for report in (corners_report, drc_report, final_def):
         if report.stat().st_mtime < newest_input:
             raise ReportError(f"stale report {report}: an input changed after the run")
 
+    problems = pin_problems(*read_pins(final_def.read_text()))
+    if problems:
+        raise ReportError("pins out of the floorplan: " + "; ".join(problems))
     slacks, unrouted = parse_corners(corners_report.read_text())
     drc = count_drc(drc_report.read_text())
     return figures(slacks, unrouted, drc)

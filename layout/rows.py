@@ -23,6 +23,7 @@ HEIGHT = (ROWS + 3) * PITCH
 
 UNIT_X = 7.6  # left edge of a 2 um MIM
 COL_X = UNIT_X + 1.0
+WIDTH = COL_X + UNIT_W / 2 + 0.6  # right edge, where the units' Metal5 ends
 STACK_X = UNIT_X - 0.3  # plate stacks, under the Metal5 rim beside the spine
 
 VSS_X, VDD_X = 0.5, 1.2  # Metal3 straps
@@ -47,12 +48,17 @@ WL_RIGHT_X = QB_X + 0.255
 TG_GATE_X = ACT_X + 0.285  # XTGN below, XTGP above
 GND_GATE_X = PLATE_X + 0.285
 
+LOW_GUARD_X = BLB_X + 0.76  # clear of the bitline drop
+HIGH_GUARD_X = VSS_SWITCH_X + 0.42  # past the end of the qb hop
+GUARD_TIE_X = WIDTH - 0.3
+
 # ROW LEVELS
 # Heights above the strip's lower edge.
 VSS_Y = 0.25
 WL_Y = 0.75
 NMOS_Y = 1.1
-LOW_Y = 1.75  # q to XPDQB's gate in Metal1; ACT and the plate in Metal2
+GUARD_Y = 1.25  # ACT's lower guard; the upper one shares the qb track
+LOW_Y = 1.75  # q to XPDQB's gate in Metal1; ACT in Metal2, across the whole array
 BAR_Y = 1.875  # poly from q's gate line to XTGN
 HIGH_Y = 2.25  # qb to XPDQ's gate in Metal1, on to the plate switch in Metal2
 PMOS_Y = 2.6
@@ -161,13 +167,30 @@ def row(index, base):
     hwire("m2", high, QB_X, VSS_SWITCH_X)
 
     # ACT AND PLATE
+    # ACT runs on to the right edge for the next column, and the plate's hop to its stack moves down to the
+    # wordline's level to leave the track free.
     for x in (ACT_X, PLATE_X):
         rect("m1", x - 0.08, n_mid, x + 0.08, p_mid)
-        via("via1", x, low)
-    hwire("m2", low, 0.145, ACT_X)
+    via("via1", ACT_X, low)
+    hwire("m2", low, 0.145, WIDTH - 0.145)
     label("m2", f"ACT{index}", 0.1, low)
-    hwire("m2", low, PLATE_X, STACK_X)
-    stack(STACK_X, low, "via2", "via4")
+    label("m2", f"ACT{index}", WIDTH - 0.1, low)
+    plate = base + WL_Y
+    rect("m1", PLATE_X - 0.08, plate, PLATE_X + 0.08, n_mid)
+    via("via1", PLATE_X, plate)
+    hwire("m2", plate, PLATE_X, STACK_X)
+    stack(STACK_X, plate, "via2", "via4")
+
+    # ACT GUARDS
+    # A VSS strip on Metal2 on each side of the fed-through part, tied to the plate switch's source and, at the
+    # right edge, to each other. The extraction's fringe from the line's edges to COL stops at them.
+    guard = base + GUARD_Y
+    hwire("m2", guard, LOW_GUARD_X + 0.145, WIDTH - 0.145)
+    hwire("m2", high, HIGH_GUARD_X + 0.145, WIDTH - 0.145)
+    via("via1", VSS_SWITCH_X, guard)
+    via("via2", GUARD_TIE_X, guard)
+    via("via2", GUARD_TIE_X, high)
+    rect("m3", GUARD_TIE_X - 0.145, guard - 0.145, GUARD_TIE_X + 0.145, high + 0.145)
 
     column_pad(base, unit(base, UNIT_W, UNIT_L))
 

@@ -19,9 +19,4 @@ xcore VCM COL VOUT VOUT IBIAS NB VRZ TEST TESTB RST RSTB SLEEP SLEEPB VDD VSS co
 * TEST MUX
 xmux VOUT VCM VRZ NB TEST SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 TPIN VDD VSS test_mux
 
-* WIRING
-* about 200 um of Metal3 from the core to the ADC's input
-xwire_vout VOUT VSS cparasitic c=20f
-* about 500 um of the bias line that later tiles share
-xwire_ibias IBIAS VSS cparasitic c=50f
 .ends cim_column

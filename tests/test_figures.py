@@ -365,6 +365,75 @@ def test_logic_spice_needs_every_read():
         figures.logic_spice(logic_record(sequence), VDD, sequence.evaluations[:-1])
 
 
+def macro_record(sequence, step=LSB, zero=0.75, vcm=0.75, charges=None):
+    """Counts 0 and 16 held flat, and VOUT stepping down by each row's charge at its ACT edge in the coupling run."""
+    charges = charges or [0.0] * 16
+    columns = {"time": [], "v(hold)": [], "v(vout)": [], "v(vcm)": []}
+
+    def point(time, out, hold):
+        columns["time"].append(time)
+        columns["v(vout)"].append(out)
+        columns["v(hold)"].append(hold)
+        columns["v(vcm)"].append(vcm)
+
+    for evaluation in sequence.evaluations:
+        if evaluation.kind == "coupling":
+            final = zero - step * sum(charges)
+            point(evaluation.start, zero, zero)
+            for index in range(len(evaluation.rows)):
+                level = zero - step * sum(charges[:index])
+                point(evaluation.edge(index) - 1e-9, level, zero)
+                point(evaluation.edge(index), zero - step * sum(charges[:index + 1]), zero)
+            point(evaluation.hold, final, final)
+            point(evaluation.read, final, final)
+        else:
+            level = zero - step * evaluation.expected
+            for time in (evaluation.start, evaluation.hold, evaluation.read):
+                point(time, level, level)
+    return columns
+
+
+def test_macro_step_offset_and_coupling_of_a_known_column():
+    sequence = stimulus.macro_sequence()
+    charges = [0.003] * 16
+    found = values(figures.macro(macro_record(sequence, step=0.0255, zero=0.7425, charges=charges), VDD,
+                                 sequence.evaluations))
+    assert found["step_mv"] == pytest.approx(25.5)
+    assert found["step_error_pct"] == pytest.approx(2.0)
+    assert found["zero_mv"] == pytest.approx(-7.5)
+    assert found["coupling_lsb"] == pytest.approx(0.003)
+    assert found["coupling_all_lsb"] == pytest.approx(0.048)
+
+
+@pytest.mark.parametrize("row, charge", [(3, 0.02), (12, -0.02)])
+def test_macro_coupling_finds_the_worst_row_with_its_sign(row, charge):
+    sequence = stimulus.macro_sequence()
+    charges = [0.004] * 16
+    charges[row] = charge
+    found = values(figures.macro(macro_record(sequence, charges=charges), VDD, sequence.evaluations))
+    assert found["coupling_lsb"] == pytest.approx(charge)
+    assert found["coupling_row"] == row
+
+
+def test_macro_needs_both_counts_staggered_edges_and_a_falling_output():
+    sequence = stimulus.macro_sequence()
+    with pytest.raises(measure.MeasureError):
+        figures.macro(macro_record(sequence), VDD, sequence.evaluations[:-1])
+    with pytest.raises(measure.MeasureError):
+        figures.macro(macro_record(sequence, step=-LSB), VDD, sequence.evaluations)
+    together = stimulus.Sequence(start=6e-6)
+    together.evaluate([], 0, "count")
+    together.evaluate(list(range(16)), 0, "coupling")
+    together.evaluate(list(range(16)), 16, "count")
+    with pytest.raises(measure.MeasureError):
+        figures.macro(macro_record(together), VDD, together.evaluations)
+
+
+def test_staggered_edges_must_end_before_the_hold():
+    with pytest.raises(ValueError):
+        stimulus.Sequence(start=6e-6).evaluate(list(range(16)), 0, "coupling", stagger=0.5e-6)
+
+
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

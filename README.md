@@ -165,20 +165,20 @@ The sign-off command `signoff` must be on PATH. It judges every figure against t
 means that every failure is listed in `signoff/pending`.
 
 The build also needs ngspice with its d_cosim library for Icarus (`ivlng.so`, installed with ngspice), Yosys (with
-read_slang), Icarus Verilog, KLayout, Magic and Netgen (for the drawn core and row array), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
+read_slang, inside the flow), Icarus Verilog, KLayout, Magic and Netgen (for the drawn blocks and the macro), the OpenROAD flow scripts under `$FLOW_HOME` (for `make flow` and the flow rows), Python 3 with pytest (and
 matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | synthesises column_ctrl to sg13g2 cells, writes its SPICE netlist and compiles its gate netlist for the co-simulated benches, regenerates the Cf array and the bench stimuli, and draws the core and the row array into `build/gds/core.gds` and `build/gds/row_array.gds` |
+| `make` | places and routes column_ctrl with the OpenROAD flow, copies its final netlist and GDS to `build/logic/`, writes the logic's SPICE netlist from that netlist and compiles it for the co-simulated benches, regenerates the Cf array and the bench stimuli, draws the core, the row array, the write driver and the test mux into `build/gds/`, and assembles the macro `build/gds/cim_column.gds` with its abstract `build/lef/cim_column.lef` |
 | `make column` | runs the whole column at the typical corner, with the extracted core and array and the logic in Icarus, and prints its counts and figures |
 | `make unit` | RTL bench in Icarus, the co-simulation wrapper against the RTL, and the unit tests of the measurement scripts and own layout rules |
 | `make test` | everything CI runs: build, unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make layout-plot` | redraws `doc/core-layout.png` and `doc/row-array-layout.png` from the GDS |
+| `make layout-plot` | redraws `doc/core-layout.png`, `doc/row-array-layout.png` and `doc/macro-layout.png` from the GDS |
 | `make model` | the model bench at the typical corner: block runs, the real-number model in Icarus and the transistor column |
-| `make flow` | column_ctrl through the kit's stock OpenROAD flow at the slow and fast corners, with its slack and routing figures |
+| `make flow` | column_ctrl through the kit's OpenROAD flow at the slow and fast corners, with its slack and routing figures |
 | `make datasheet` | redraws the datasheet's plots from the last whole sign-off run in `build/signoff/column` |
 
 One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner tt`.
@@ -188,10 +188,10 @@ One bench at one corner runs as `signoff sim signoff/column.toml BENCH --corner 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the core, the row array and the top level `cim_column`; `cf_array.sp` is written by `cf_array.py` |
-| `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode, test sequencer and power-down latch), its Yosys script and the writer of its SPICE netlist |
+| `rtl/` | column_ctrl in SystemVerilog (decoder, write timing, mux decode, test sequencer and power-down latch) and the writer of its SPICE netlist from the flow's final netlist |
 | `model/` | the real-number SystemVerilog model of the column and the testbench that the model bench runs |
-| `flow/` | the OpenROAD configuration of column_ctrl, its constraints and the script that runs the flow and reads its reports |
-| `layout/` | `core.py` and `rows.py`, the klayout.db scripts that draw the core and the row array, `draw.py` with the drawing primitives they share, `plot.py`, and the own rule scripts in `rules/` |
+| `flow/` | the OpenROAD configuration of column_ctrl (die, power grid and pin places for the macro), its constraints, the script that runs the flow and reads its reports, and the script that labels the supply straps in the copied GDS |
+| `layout/` | `core.py`, `rows.py`, `write_driver.py` and `test_mux.py`, the klayout.db scripts that draw the blocks, `column.py`, which assembles the macro and writes its LEF, `draw.py` with the drawing primitives they share, `plot.py`, and the own rule scripts in `rules/` |
 | `benches/` | ngspice decks, the co-simulation stand-in of column_ctrl and its Verilog wrapper, the stimulus generators (`stimulus.py` and `array_bench.py`, which write the `*_stimulus.inc` files), the column, testmode, powerdown, lowrate and model commands and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `tests/` | unit tests, the RTL benches, test inputs in `cases/`, planted faults in `faults/` |
@@ -222,13 +222,70 @@ Every other configuration simulates the extracted netlist wherever it instantiat
 row pitch, from a dummy below row 0 to a dummy above the injection unit, so every active unit has a unit above and
 below it, and the injection unit's kit buffer (sg13g2_buf_1) sits in its own strip. Each top plate carries a
 TopMetal1 pad kept inside the MIM, and the column line is a 2 um TopMetal2 spine over the units, which leaves the
-port COL at the bottom edge. ACT and WL enter at the left edge on Metal2, BL and BLB run up on Metal3 to the top
-edge, and VDD and VSS are Metal3 straps at the left. Nothing but the units' plates lies under the column line, and
-the extraction puts 8 aF between each ACT line and COL (`signoff extract signoff/rows.toml row_array`).
+port COL at the bottom edge. WL enters at the left edge on Metal2, and each ACT line crosses the whole cell on its
+own Metal2 track with a pin at both edges, so that the macro can feed it through, with a grounded Metal2 guard on
+each side where it runs under the units and the column line. BL and BLB run up on Metal3 to the top edge, and VDD and
+VSS are Metal3 straps at the left. Nothing but the units' plates and the ACT lines lies under the column line, and
+the extraction puts 12.8 aF between each ACT line and COL (`signoff extract signoff/rows.toml row_array`); the
+macro's extraction puts 23.1 aF, the rest from the top-level ACT wires (note "ACT fed through under the row unit").
 
 `signoff/rows.toml` runs the kit's DRC deck, LVS and extraction on the array, the project's own LU.b and wide-line
 scripts, and the array bench on the extracted array at tt, ss_cold and ff_hot. Every configuration that
 instantiates the rows simulates this extraction, except `signoff/crossings.toml`.
+
+## Write driver and test mux layout
+
+`layout/write_driver.py` draws the write driver as a cell of 6.71 x 5.76 um that sits on top of the row array and
+abuts it: its bottom edge carries VSS, VDD, BL and BLB on Metal3 at the array's own x, so the bitlines and the
+driver's supply join by abutment, and PRE_N, WE and DIN enter at its left edge on Metal2. Each bitline's two stacked
+pull-downs share one diffusion under the array's bitline. `layout/test_mux.py` draws the mux as a cell of 11.0 x
+13.0 um: four transmission gates side by side with VOUT's gate nearest its output stub, the two source followers each
+in a well tied to its source, VOUT, VCM, VRZ and NB on Metal3 at one edge, the selects and TEST on Metal2 at the
+bottom edge and TPIN on Metal3 beside them. Neither cell uses Metal4 or above.
+
+`signoff/write_driver.toml` and `signoff/test_mux.toml` run the kit's DRC deck, LVS, extraction and the own rule
+scripts on each, with one row of each block's own: the time from WL rising to a cell of the extracted array's farthest
+row flipping, through the extracted array's bitlines (at most 50 ns at ss_cold, a tenth of the 0.5 us for which WL
+is high), and TPIN against the selected input with 2 pF on TPIN at the five corners, read where the tester reads
+each mux step (at most 12.5 mV). The column's benches simulate both from their extractions.
+
+## Macro
+
+![the macro](doc/macro-layout.png)
+
+`layout/column.py` assembles the whole column into one cell, `cim_column`, of 178.2 x 177.6 um (31,648 um2, aspect
+ratio 1.00), and writes its abstract, `build/lef/cim_column.lef`. The script copies in the drawn core, row array,
+write driver and test mux, and column_ctrl's routed GDS as the OpenROAD flow left it, and draws the top wires point
+to point.
+
+- column_ctrl, on a die of 67.2 um square, the test mux and the core stand in a row above a bottom channel. The mux
+  is mirrored so that its analog ports face the core.
+- The row array stands over the core's feedback array, so that the column line drops straight down on TopMetal2 onto
+  the core's input strap and crosses no other wire. The write driver sits on top of the bitlines.
+- ACT[15:0] run across the macro on Metal2 on the array's own tracks, with a pin at both edges, so that columns can
+  abut and share them. WL[15:0] stay inside: they rise on Metal3 from column_ctrl's top edge at the array's left
+  and turn east on Metal2 to the array, beside the ACT lines. INJ, PRE_N, WEN and DIN rise beside them.
+- The core's ports leave it westwards on Metal5, each on a level of its own between the core's Metal4 lines. The
+  mux's nets drop on Metal4 in the channel between the mux and the core, and the core's controls cross the mux to
+  drop on Metal4 beside column_ctrl's right edge. The mux's selects and TEST run in the bottom channel on Metal4.
+- Four Metal5 straps of VDD and VSS cross the macro, two under the blocks and two between column_ctrl and the
+  array. column_ctrl's Metal4 straps reach both pairs, and the core, the mux and the array tap into the nearer one.
+
+| edge | pins | metal |
+|---|---|---|
+| bottom | CLK, RST_N, EVAL, TEST, WE, WADDR0 to WADDR3, WDATA, PD, TDONE, from x = 17.76 to 49.44 um | Metal2 |
+| bottom | TPIN at x = 79.5 um, and VOUT, VCM and IBIAS at x = 92.2, 93.2 and 94.2 um, away from the logic | Metal3, Metal4 |
+| left and right | ACT0 to ACT15 at y = 93.35 to 159.35 um, 4.4 um apart, the same track at both edges | Metal2 |
+| left | VDD and VSS, the Metal5 straps at y = 9.8 and 11.8 um (and the upper pair at 82.8 and 85.0 um) | Metal5 |
+
+`signoff/macro.toml` runs the kit's DRC deck on the macro, LVS of the flattened macro against `spice/cim_column.sp`
+with column_ctrl's SPICE netlist from the flow's final netlist, the LEF check, extraction, the own rule scripts, and
+a short run of the extracted macro with column_ctrl as transistors at the five corners (`benches/macro.sp`): count 0
+with every cell powered up holding zero, each row's ACT line raised in turn over those cells, all ones written
+through the logic, and count 16. Its rows judge the step per count at tt against the specification's 24.5 to 25.5
+mV, VOUT at count 0 against VCM within the 15 mV offset budget, and the charge that one ACT edge of a row holding
+zero puts on COL, at most 0.05 LSB. The planted fault `vout_tpin_swapped` swaps VOUT and TPIN at the macro's edge,
+and LVS finds it.
 
 ## Modes
 

@@ -48,7 +48,9 @@ One evaluation takes 10 us. EVAL is high for 8 us and the activations arrive 0.5
 The ADC must hold before EVAL falls. When the reset switch closes it shares the column line's charge with VOUT,
 which moves VOUT by about 1.7 LSB at count 16, and the fall of ACT steps VOUT by up to 2.4 LSB. A write takes the
 address and data at the rising CLK edge (the benches present them 50 ns before it) and drives the wordline
-while CLK is low.
+while CLK is low. The chip's logic launches EVAL 1 to 5 ns after a rising CLK edge. RST_N must be released, and
+TEST changed, while EVAL is low and at least one CLK cycle away from EVAL's edges, because the flow does not check
+their removal against EVAL.
 
 ### Power-down
 
@@ -264,22 +266,25 @@ ACT is released, so a simulation must read VOUT at the ADC's hold instant.
 
 ## Control logic
 
-column_ctrl is synthesised with Yosys to sg13g2 standard cells for the benches, and placed and routed
-by the kit's stock OpenROAD flow (`make flow`) at the slow and fast Liberty corners with a 5% derate.
+column_ctrl is placed and routed by the kit's OpenROAD flow (`make flow`) at the slow and fast Liberty corners with
+a 5% derate, on a die of 67.2 um square with a power grid of Metal1 followpins and Metal4 straps and no ring. The
+flow's final netlist is the logic of every bench and of the macro: its SPICE subcircuit for LVS and the transistor
+benches, and its gate netlist in Icarus for the co-simulated ones. Synthesis uses the smallest drive of each cell
+apart from the clock buffers, since at 1 MHz no path needs more and the logic's leakage sets the sleep current.
 
 | figure | value |
 |---|---|
-| worst setup slack, slow and fast corners, 5% derate | 489.03 ns |
-| worst hold slack | 0.127 ns |
+| worst setup slack, slow and fast corners, 5% derate | 488.99 ns |
+| worst hold slack | 0.129 ns |
 | router DRC violations and unrouted nets | 0 |
-| cells (Yosys, for the benches) | 140, 1342 transistors |
+| cells (the flow's final netlist) | 175, 1374 transistors |
 
 The power-down latch is the kit's sg13g2_dllrq_1, placed by name: open while EVAL is low, D = PD and not TEST,
 cleared by RST_N. SLEEP is its output AND PD AND not TEST, so PD falling or TEST rising wakes the column without
 waiting for the latch. PD is a false path in the flow's constraints, and so is TEST through the open latch, since
 TEST moves only in the long reset phases. The latch's own paths are timed.
 
-The synthesised netlist as transistors writes both values into rows 0 and 15 of the extracted array and reads them
+The routed netlist as transistors writes both values into rows 0 and 15 of the extracted array and reads them
 back at every corner with no error (the logic_spice deck of the column bench, CI run above), and then holds PD. A self-checking testbench runs column_ctrl inside the model through
 normal writes and evaluations, the whole test sequence and power-down, checking the mux select, TPIN, the
 thermometer code, both clears, TDONE, the write port's return, VOUT parked asleep, writes ignored asleep, PD rising
@@ -297,5 +302,23 @@ The core (OTA, replica bias, Cf array and reset switches) is drawn by layout/cor
 
 The 16 rows, the injection unit and the column line are drawn as one cell by layout/rows.py, 10.2 x 83.6 um
 (852.7 um2), at a row pitch of 4.4 um with a dummy unit below row 0 and above the injection unit. The column line
-runs on TopMetal2 over the units and leaves at the array's bottom edge; ACT and WL enter at the left edge, BL and
-BLB leave at the top edge. The write driver, the test mux and the control logic are not drawn yet.
+runs on TopMetal2 over the units and leaves at the array's bottom edge. WL enters at the left edge, each ACT line
+crosses the cell with a pin at both edges, and BL and BLB leave at the top edge. The write driver (6.71 x 5.76 um)
+abuts the array's top edge, and the test mux is a cell of 11.0 x 13.0 um.
+
+![the macro](macro-layout.png)
+
+The whole column is one macro, `cim_column`, 178.2 x 177.6 um (31,648 um2, aspect ratio 1.00), with its LEF
+abstract. column_ctrl, routed by the OpenROAD flow on a die of 67.2 um square, the test mux and the core stand in a
+row at the bottom, the row array over the core's feedback array and the write driver on top of the bitlines. No pin
+sits on the top edge.
+
+| edge | pins | metal |
+|---|---|---|
+| bottom | CLK, RST_N, EVAL, TEST, WE, WADDR0 to WADDR3, WDATA, PD, TDONE (x = 17.76 to 49.44 um) | Metal2 |
+| bottom | TPIN (x = 79.5 um), VOUT, VCM, IBIAS (x = 92.2, 93.2, 94.2 um) | Metal3, Metal4 |
+| left and right | ACT0 to ACT15, y = 93.35 um + 4.4 um per row, the same track at both edges | Metal2 |
+| left | VDD, VSS straps (y = 9.8 and 11.8 um, and 82.8 and 85.0 um) | Metal5 |
+
+ACT is fed through, so that columns placed side by side share their activation lines. WL stays inside the macro,
+because every column has its own decoder.
