@@ -10,9 +10,7 @@ Tansum column_ctrl as transistors: writes into two rows, evaluations, reset swit
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
 vlogic VLOGIC 0 pwl(0 0 {ramp} {vdd})
 * The bench's input drivers stand on a supply that is up from t = 0, so they hold column_ctrl's inputs low while its
-* own supply ramps. With the drivers ramped too, the run stopped 77 ns into the ramp at ss_cold with "timestep too
-* small" at the CLK driver, whose output carries every flip-flop's clock pin; on a steady supply it runs through at
-* the configuration's 1e-4 at every corner.
+* own supply ramps.
 vbench VBENCH 0 {vdd}
 vact VACT 0 pwl(0 0 {ramp} {vdd})
 vref VREF 0 {vdd}
@@ -43,6 +41,9 @@ xwire_ibias IBIAS 0 cparasitic c=50f
 xadc VOUT HOLD SAMPLE SAMPLE_N VBENCH 0 adc_load
 xpin TPIN 0 cap_cmim w=36.5u l=36.5u
 
+* A charge tolerance of 1e-16 C. With the flow's netlist the deck stopped 74 ns into the supply ramp at ss_cold with
+* "timestep too small" at CLK, whatever supply its drivers stood on.
+.option chgtol=1e-16
 .tran 200n {tstop}
 .meas tran ilogic avg i(vlogic) from={power_from} to={power_to}
 .meas tran logic_current_na param='-ilogic*1e9'

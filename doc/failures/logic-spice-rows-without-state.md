@@ -43,3 +43,13 @@ Fix: logic_spice keeps the steady driver supply and the configuration's 1e-4, at
 The logic-only deck measures steady currents only, so it now starts from its operating point with its supply up
 and RST_N low, at 1e-4. Copies ran through at all five corners in 50 to 59 s of CPU, with the same figures as the
 ramped copies at 1e-5 within 1 %: 1.365 against 1.375 nA asleep at ss_cold, 17.887 against 17.883 nA at tt.
+
+With the flow's routed netlist in place of the project's own Yosys netlist, the clean-clone CI run of commit a3cee0b
+stopped logic_spice 74 ns into the ramp at ss_cold again, at node CLK. Copies of that deck stopped there with the
+drivers' supply ramped too, with a sg13g2_buf_2 or a 200 Ohm resistor in the CLK driver, with 20 fF on CLK, and with
+column_ctrl's own supply up from t = 0 (its operating point then failed). At a relative tolerance of 1e-5 the copy
+passed the ramp and stopped at the clock edge at 7 us. It ran through with first-order Gear (400 s) and with a
+charge tolerance of 1e-16 C (369 s), the two giving the logic's power within 0.8 % of each other (0.0173 and
+0.0172 uW at ss_cold) and no weight error.
+
+Fix: logic_spice runs at a charge tolerance of 1e-16 C.
