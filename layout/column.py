@@ -85,10 +85,6 @@ def path(layer, points, width=0.29):
             vwire(layer, x1, y1, y2, width)
 
 
-def center(box):
-    return box.center().x, box.center().y
-
-
 # BLOCKS
 # Bottom row, left to right: column_ctrl, the test mux (mirrored, so that its analog ports face the core) and the
 # core; the row array above the core's feedback array, so that the column line drops straight onto the core's

@@ -101,3 +101,11 @@ def well_tie(x1, x2, y):
     for i in range(count):
         square("cont", start + 0.34 * i, y, 0.16)
     rect("m1", x1 + 0.07, y - 0.15, x2 - 0.07, y + 0.15)
+
+
+def drop(x, y):
+    """Metal1 to Metal3 on flat landings, kept clear of the tracks above and below."""
+    via("via1", x, y)
+    via("via2", x, y)
+    rect("m1", x - 0.18, y - 0.145, x + 0.18, y + 0.145)
+    rect("m2", x - 0.3, y - 0.145, x + 0.3, y + 0.145)

@@ -5,7 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import begin, boxes, hwire, label, layout, place, rect, snap, square, stack, via, well_tie, write
+from draw import begin, boxes, drop, hwire, label, layout, place, rect, snap, square, stack, via, well_tie, write
 
 OUTPUT = "build/gds/row_array.gds"
 STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
@@ -69,14 +69,6 @@ def contact(x, y, width=0.3, height=0.3):
     square("poly", x, y, 0.3)
     square("cont", x, y, 0.16)
     rect("m1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def drop(x, y):
-    """Metal1 to Metal3 on flat landings, kept clear of the tracks above and below."""
-    via("via1", x, y)
-    via("via2", x, y)
-    rect("m1", x - 0.18, y - 0.145, x + 0.18, y + 0.145)
-    rect("m2", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
 
 
 def substrate_rail(base, right):

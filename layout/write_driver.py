@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import begin, hwire, label, place, rect, square, via, well_tie, write
+from draw import begin, drop, hwire, label, place, rect, square, via, well_tie, write
 
 OUTPUT = "build/gds/write_driver.gds"
 
@@ -48,14 +48,6 @@ def contact(x, y):
     square("poly", x, y, 0.3)
     square("cont", x, y, 0.16)
     square("m1", x, y, 0.3)
-
-
-def drop(x, y):
-    """Metal1 to Metal3 on flat landings."""
-    via("via1", x, y)
-    via("via2", x, y)
-    rect("m1", x - 0.18, y - 0.145, x + 0.18, y + 0.145)
-    rect("m2", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
 
 
 def gate_x(device_x, width):

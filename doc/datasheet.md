@@ -89,65 +89,74 @@ the ADC holding 0.4 us before EVAL falls, and VOUT settled to 2 mV 8 us after t0
 
 ## Characteristics
 
-All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit c490f71, verdict
-`SIGNOFF PASS` for every configuration). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches)
-and the drawn row array (16 rows, the injection unit and the column line) simulated from their extracted netlists,
-with the write driver and the test mux as schematics, and the control logic as its gate netlist in Icarus (column,
+All figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`, commit db35fc8, verdict
+`SIGNOFF PASS` for every configuration). "Extracted" means the drawn core (OTA, replica bias, Cf and reset switches),
+the drawn row array (16 rows, the injection unit and the column line), the drawn write driver and the drawn test mux
+simulated from their extracted netlists, with the control logic as the flow's routed netlist, in Icarus (column,
 testmode, powerdown and lowrate benches) or as transistors (the logic_spice deck and the logic-only deck beside the
-powerdown and lowrate benches). "Schematic" means every block from its schematic.
+powerdown and lowrate benches). "Extracted macro" means the whole macro extracted flat, its logic included.
+"Schematic" means every block from its schematic.
 Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | parameter | condition | min | typ (tt) | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| step per count | 1.2 V, 27 C |  | 25.09 |  | 24.5 to 25.5 | mV | extracted |
-| step per count | five corners | 22.57 |  | 27.60 |  | mV | extracted |
+| step per count | 1.2 V, 27 C |  | 25.08 |  | 24.5 to 25.5 | mV | extracted |
+| step per count | five corners | 22.57 |  | 27.59 |  | mV | extracted |
 | VOUT at count 0 | five corners | 0.7509 | 0.7513 | 0.7517 |  | V | extracted |
 | INL, counts 0 to 16 | five corners, gain and offset removal |  | 0.0007 | 0.0011 | 0.25 | LSB | extracted |
 | settling, 2 us after t0 | five corners, worst count | 0.005 | 0.005 | 0.016 | 2 | mV | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0028 | -0.0005 | 0.0021 | 0.02 (own) | mV/us | extracted |
-| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0019 | 0.0009 | 0.0030 |  | mV/us | extracted |
-| phase margin, ADC load | five corners | 77.8 | 81.0 | 85.0 | 55 | deg | extracted |
-| phase margin, mux and pin load | five corners | 75.5 | 79.0 | 82.0 | 55 | deg | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 0 | five corners | -0.0028 | -0.0006 | 0.0023 | 0.02 (own) | mV/us | extracted |
+| VOUT drift from t0 + 2 us to the hold, count 16 | five corners | -0.0020 | 0.0006 | 0.0028 |  | mV/us | extracted |
+| phase margin, ADC load | five corners | 77.8 | 80.9 | 84.9 | 55 | deg | extracted |
+| phase margin, mux and pin load | five corners | 75.5 | 79.0 | 81.9 | 55 | deg | extracted |
 | phase margin, reset phase | five corners, feedback factor one, pin load | 66.9 | 68.5 | 70.0 | 55 | deg | extracted |
 | OTA DC gain | five corners | 66.1 | 68.7 | 71.1 | 60 | dB | schematic |
 | output offset, mean and 3 sigma | five corners, 30 samples each | -4.95 |  | 7.67 | 15 | mV | extracted |
 | INL under mismatch, counts 0, 8, 16 | five corners, every sample |  |  | 0.014 | 0.25 | LSB | extracted |
-| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -0.22 |  | 0.93 | 2 | % | extracted |
-| closed-loop gain per count against VDD/48 | five corners, nominal devices | 1.002 | 1.003 | 1.005 | 0.98 to 1.02 (own) |  | extracted |
+| gain error under mismatch, mean and 3 sigma | five corners, 30 samples each | -0.24 |  | 0.92 | 2 | % | extracted |
+| closed-loop gain per count against VDD/48 | five corners, nominal devices | 1.002 | 1.003 | 1.004 | 0.98 to 1.02 (own) |  | extracted |
 | row unit, charge per VDD step on COL | tt, ss_cold, ff_hot | 5.95 | 6.55 | 7.15 |  | fF | extracted array |
-| ACT edge of a row holding zero, charge on COL | tt, ss_cold, ff_hot, worst row and edge | 0.0011 | 0.0012 | 0.0013 | 0.05 (own) | LSB | extracted array |
-| column power | 1.2 V, 27 C, 100 kHz |  | 3.16 |  | 5 | uW | extracted |
-| column power | five corners, 100 kHz | 2.77 |  | 4.38 |  | uW | extracted |
-| logic's share of the power | five corners, 100 kHz | 0.015 | 0.039 | 0.778 |  | uW | logic as transistors |
-| sleep current, 50 to 70 us into power-down, inputs idle | 1.2 V, 27 C | | 20.3 | | 50 (own) | nA | extracted, logic as transistors |
+| ACT edge of a row holding zero, charge on COL, array alone | tt, ss_cold, ff_hot, worst row and edge | 0.0018 | 0.0020 | 0.0022 | 0.05 (own) | LSB | extracted array |
+| step per count | 1.2 V, 27 C |  | 25.05 |  | 24.5 to 25.5 | mV | extracted macro |
+| step per count against VDD/48 | five corners | 0.04 |  | 0.31 |  | % | extracted macro |
+| VOUT at count 0 against VCM | five corners | 0.72 | 1.04 | 1.29 | ±15 (own) | mV | extracted macro |
+| ACT edge of a row holding zero, charge on COL | five corners, worst of the 16 rows | 0.0034 | 0.0035 | 0.0038 | ±0.05 (own) | LSB | extracted macro |
+| the 16 ACT edges together, charge on COL | five corners | 0.051 | 0.054 | 0.060 |  | LSB | extracted macro |
+| write driver, WL rising to the farthest cell flipping | ss_cold |  |  | 0.127 | 50 (own) | ns | extracted driver and array |
+| TPIN against the selected input, 2 pF | five corners, VOUT at 0.31 to 0.75 V and VCM |  | 7.3e-06 | 3.6e-05 | 12.5 (own) | mV | extracted mux |
+| column power | 1.2 V, 27 C, 100 kHz |  | 3.17 |  | 5 | uW | extracted |
+| column power | five corners, 100 kHz | 2.77 |  | 4.53 |  | uW | extracted |
+| logic's share of the power | five corners, 100 kHz | 0.017 | 0.045 | 0.928 |  | uW | logic as transistors |
+| sleep current, 50 to 70 us into power-down, inputs idle | 1.2 V, 27 C | | 22.8 | | 50 (own) | nA | extracted, logic as transistors |
 | sleep current, analog share | 1.2 V, 27 C | | 2.42 | | 10 (own) | nA | extracted |
-| sleep current, logic share | 1.2 V, 27 C | | 17.9 | | | nA | logic as transistors |
-| sleep current | five corners | 1.52 | | 629 | | nA | extracted, logic as transistors |
-| sleep current, analog share | five corners | 0.156 | | 88.7 | | nA | extracted |
-| sleep current, logic share | five corners | 1.37 | | 541 | | nA | logic as transistors |
+| sleep current, logic share | 1.2 V, 27 C | | 20.4 | | | nA | logic as transistors |
+| sleep current | five corners | 1.65 | | 731 | | nA | extracted, logic as transistors |
+| sleep current, analog share | five corners | 0.157 | | 88.6 | | nA | extracted |
+| sleep current, logic share | five corners | 1.49 | | 643 | | nA | logic as transistors |
 | VOUT against VCM while asleep | five corners, idle and with ACT running | -0.062 | | -0.001 | ±2 (own) | mV | extracted |
-| wake evaluation against the same count before PD | five corners, EVAL 10 us after PD falls | -1.3e-04 | | 2.7e-05 | ±0.5 (own) | LSB | extracted |
-| column power, IBIAS/2 at 100 kHz | 1.2 V, 27 C | | 1.63 | | 2 (own) | uW | extracted |
+| wake evaluation against the same count before PD | five corners, EVAL 10 us after PD falls | -8.1e-05 | | 1.8e-04 | ±0.5 (own) | LSB | extracted |
+| column power, IBIAS/2 at 100 kHz | 1.2 V, 27 C | | 1.64 | | 2 (own) | uW | extracted |
 | column power, IBIAS/4 at 25 kHz | 1.2 V, 27 C | | 0.82 | | 1 (own) | uW | extracted |
-| output noise (estimate) | five corners | 364 | 386 | 428 |  | uV rms | extracted |
-| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0020 | -0.0006 | 0.0013 | 2.5 | mV | extracted |
-| test mode against normal mode | five corners, worst count |  | 0.042 | 0.046 | 0.5 | LSB | extracted |
+| output noise (estimate) | five corners | 364 | 386 | 427 |  | uV rms | extracted |
+| ACT released 0.2 us after EVAL | five corners, held count 16 | -0.0016 | -0.0003 | 0.0021 | 2.5 | mV | extracted |
+| test mode against normal mode | five corners, worst count |  | 0.054 | 0.059 | 0.5 | LSB | extracted |
 | injection step at TPIN | five corners | 0.999 | 1.001 | 1.002 | 0.75 to 1.25 | LSB | extracted |
 | recovery after the mux steps | five corners |  | 0.011 | 0.015 | 0.5 | LSB | extracted |
 | TPIN settling, count 16, test mode | five corners | 0.03 | 0.11 | 0.36 | 2 | mV | extracted |
-| model against transistors at the hold | five corners, counts 0 to 16, IBIAS and IBIAS/4 |  | 0.075 | 0.117 | 3 | mV | model and extracted |
+| model against transistors at the hold | five corners, counts 0 to 16, IBIAS and IBIAS/4 |  | 0.082 | 0.121 | 3 | mV | model and extracted |
 
 The step per count follows VDD/48 (22.5 mV at 1.08 V, 27.5 mV at 1.32 V). The column is simulated from a supply
 ramp with its cells in seeded power-up states, and the weights are written through the write port. VOUT holds
 still from the settling instant to the hold: at count 0, where nothing should move it, its drift is under 0.004
 mV/us at every corner, about 1 pA into the column line. Column power counts VDD's average current over whole
 evaluation cycles, the charge taken from the ACT lines and the logic's own supply current, which rises from
-0.039 uW at tt to 0.78 uW at ff_hot (1.32 V, 70 C).
+0.045 uW at tt to 0.93 uW at ff_hot (1.32 V, 70 C).
 
 The gain is set by the drawn units. The column line over each row unit adds about 0.22 fF between COL and the
 unit's plate, so a drawn row unit moves 6.55 fF times VDD at tt against 6.32 fF for the kit's bare unit, and Cf is
 47 units with its wiring, fitted to it. The 16 row units lie within 0.17 % of each other in the extraction, and an
-ACT edge of a row holding zero moves at most 0.0013 LSB, so the weight alone decides what a row adds.
+ACT edge of a row holding zero moves at most 0.0022 LSB in the array alone and 0.0038 LSB in the extracted macro, so
+the weight alone decides what a row adds.
 
 ![held VOUT against count at the five corners](transfer.png)
 
@@ -167,20 +176,20 @@ settling from the extracted core and array, Rz·gm2 from the schematic).
 
 | | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
 |---|---|---|---|---|
-| power at tt, with the logic (uW) | 3.16 | 1.63 | 0.82 | 5, 2 (own), 1 (own) |
-| power over the five corners (uW) | 2.77 to 4.38 | 1.42 to 2.63 | 0.708 to 1.72 | |
-| the logic's share at tt (uW) | 0.0391 | 0.0381 | 0.0255 | |
+| power at tt, with the logic (uW) | 3.17 | 1.64 | 0.825 | 5, 2 (own), 1 (own) |
+| power over the five corners (uW) | 2.77 to 4.53 | 1.42 to 2.78 | 0.709 to 1.87 | |
+| the logic's share at tt (uW) | 0.0447 | 0.0437 | 0.0292 | |
 | counts read wrong, five corners | 0 | 0 | 0 (with the wake) | 0 |
-| INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0012 | 0.25 |
-| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.056 | 0.069 | 2 |
-| phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.4 | 55 |
+| INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0011 | 0.25 |
+| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.057 | 0.072 | 2 |
+| phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.3 | 55 |
 | phase margin, mux and pin, least (deg) | 75.5 | 78.9 | 81.8 | 55 |
 | phase margin, reset phase, least (deg) | 66.9 | 70.9 | 74.2 | 55 |
 | loop crossover, ADC load, tt (MHz) | 1.63 | 0.88 | 0.46 | |
 | Rz·gm2 with MZ1 and MZ2, tt (corners), schematic | 3.94 (3.57 to 4.45) | 4.20 (3.81 to 4.73) | 4.43 (4.04 to 4.98) | |
 | Rz·gm2 with MZ1 alone (test mode), tt, schematic | 9.66 | 10.29 | 10.86 | |
 | output noise estimate, tt (uV rms) | 386 | | 407 | |
-| PD falling to NB within 1 %, five corners (us) | 1.33 to 1.86 | | 2.63 to 5.37 | |
+| PD falling to NB within 1 %, five corners (us) | 1.33 to 1.86 | | 2.64 to 5.37 | |
 
 ![column power at the three operating points, five corners](power.png)
 
