@@ -312,3 +312,8 @@ the fix we took and the test or run that now covers it. Where the covering part 
        COL through the top wiring.
      - macro bench at every corner (rows ``step_per_count``, ``count_zero`` and ``act_coupling``, and
        ``step_against_supply`` printed).
+   * - Documents claimed the 2 us settling at IBIAS/2, true only with the ADC capacitor near the new count, and
+       gave no ADC track window.
+     - medium
+     - Settling rated at full IBIAS only; the datasheet's Timing gives the track window.
+     - none (documents)

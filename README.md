@@ -11,7 +11,8 @@ fitted to the drawn row units, so the output falls from VCM by VDD/48 per count.
 sg13_lv_pmos in triode whose gate comes from a replica of the second stage, so Rz stays a fixed multiple of 1/gm2 and
 the left-half-plane zero stays on the second pole across corners. A test mode lets the production tester write weights and read the column at TPIN.
 Between classifier frames PD puts the column to sleep with its weights kept, and because the replica holds Rz·gm2
-at any bias, the column also runs at IBIAS/2 and at IBIAS/4 with the evaluation rate scaled down (see Modes).
+at any bias, the column also runs at IBIAS/2 at 100 kHz, with every count read right at the hold but not settled to
+2 mV by t0 + 2 us at every corner, and at IBIAS/4 at 25 kHz (see Modes).
 
 ```
                  ACT[15:0]                         cf_array (47 Cu)
@@ -31,13 +32,14 @@ at any bias, the column also runs at IBIAS/2 and at IBIAS/4 with the evaluation 
 ## Results
 
 The table is `spec/table.md` of the whole `signoff run signoff/column.toml` made by `.ci/run` on a clean clone on
-2026-12-26 (commit db35fc8, 2140 s for all of CI on 8 cores). Every locked row and every row of the project's own
-is measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner or sample of
-the worst value over the corners where the row binds. signoff's status reads "on the schematic" because the kit's
-cells (the benches' input drivers and column_ctrl's cells) are simulated from their SPICE netlists. The last column
-names the blocks that the row's bench simulates from their extracted layouts: every bench that instantiates the
-core, the row array, the write driver or the test mux simulates the netlist extracted from its layout, and only the
-ota bench uses the OTA's schematic alone.
+2026-12-26 (commit db35fc8, 2140 s for all of CI on 8 cores), with the IBIAS/2 settling row worded as
+`signoff/column.toml` now words it, naming the ADC capacitor's start. Every locked row and every row of the
+project's own is measured at every corner it binds at, and the verdict is `SIGNOFF PASS`. "Where" names the corner
+or sample of the worst value over the corners where the row binds. signoff's status reads "on the schematic" because
+the kit's cells (the benches' input drivers and column_ctrl's cells) are simulated from their SPICE netlists. The
+last column names the blocks that the row's bench simulates from their extracted layouts: every bench that
+instantiates the core, the row array, the write driver or the test mux simulates the netlist extracted from its
+layout, and only the ota bench uses the OTA's schematic alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Extracted |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +97,7 @@ ota bench uses the OTA's schematic alone.
 | PD falling to NB within 1 % of its awake level, IBIAS/4 | no limit | 4.1282 | us | tt | 2.6353 | 5.3708 | measured on the schematic (stretch) | core, array, write driver, mux |
 | counts 0 to 16 not read within 0.5 LSB, IBIAS/2 at 100 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core, array, write driver, mux |
 | INL over counts 0 to 16, IBIAS/2 at 100 kHz | at most 0.25 | 0.0010428 | LSB | fs_cold | 0.00073815 | 0.0010428 | met on the schematic | core, array, write driver, mux |
-| VOUT 2 us after t0 against the hold, IBIAS/2 at 100 kHz | at most 2 | 0.056618 | mV | fs_cold | 0.012589 | 0.056618 | met on the schematic | core, array, write driver, mux |
+| VOUT 2 us after t0 against the hold, IBIAS/2 at 100 kHz, ADC capacitor starting from the previous count | at most 2 | 0.056618 | mV | fs_cold | 0.012589 | 0.056618 | met on the schematic | core, array, write driver, mux |
 | column power with the logic, IBIAS/2 at 100 kHz | at most 2 | 1.6376 | uW | tt | 1.6376 | 1.6376 | met on the schematic | core, array, write driver, mux |
 | phase margin in evaluation with the ADC load, IBIAS/4 | at least 55 | 83.342 | deg | ff_hot | 83.342 | 89.619 | met on the schematic | core, mux |
 | phase margin in test mode with the mux and pin, IBIAS/4 | at least 55 | 81.78 | deg | ff_hot | 81.78 | 87.695 | met on the schematic | core, mux |
@@ -357,14 +359,18 @@ and reads the logic's current asleep beside the array and the core (20.8 nA at t
 
 ### Bias-scaled rates
 
-The replica keeps Rz at a fixed multiple of 1/gm2, so the column runs at a lower bias with its evaluation timing
-stretched by the same factor and no change to the circuit. The bench's bias source takes its reference current as a
-parameter. The lowrate bench runs the count sweep (all ones written, counts 0 to 16) at IBIAS/4 with every interval
-of the timing stretched by four (25 kHz: EVAL high 32 us, ACT 2 us after EVAL rises, the hold 0.4 us before EVAL
-falls, settling judged 8 us after t0) with one sleep and a wake evaluation 40 us after PD falls, and the same sweep
-at IBIAS/2 at the 100 kHz timing. The loop bench repeats its three loops at IBIAS/2 and IBIAS/4 on the extracted
-core, the ota bench prints Rz·gm2 at each bias on the schematic (the extracted core's devices can't be named), and
-the noise bench repeats its estimate at IBIAS/4. Power counts the logic at its rate from the same logic-only deck.
+The replica keeps Rz at a fixed multiple of 1/gm2, so the column runs at a lower bias with no change to the circuit.
+At IBIAS/4 its evaluation timing is stretched by four. With IBIAS at 125 nA the column keeps the 100 kHz evaluation
+rate and reads every count right at the hold, but VOUT fails the 2 mV settling band at t0 + 2 us at some corners of
+the supply and temperature range, so the specification's settling row holds at the full IBIAS only. The bench's bias
+source takes its reference current as a parameter. The lowrate bench runs the count sweep (all ones written, counts
+0 to 16) at IBIAS/4 with every interval of the timing stretched by four (25 kHz: EVAL high 32 us, ACT 2 us after
+EVAL rises, the hold 0.4 us before EVAL falls, settling judged 8 us after t0) with one sleep and a wake evaluation
+40 us after PD falls, and the same sweep at IBIAS/2 at the 100 kHz timing. The loop bench repeats its three loops at
+IBIAS/2 and IBIAS/4 on the extracted core, the ota bench prints Rz·gm2 at each bias on the schematic (the extracted
+core's devices can't be named), and the noise bench repeats its estimate at IBIAS/4. Power counts the logic at its
+rate from the same logic-only deck. In each sweep the ADC's capacitor starts from the previous count, one count
+away, so the IBIAS/2 settling figure below holds for that start only.
 In the CI run named under Results (extracted core, array, write driver and mux, Rz·gm2 from the schematic):
 
 | | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
@@ -374,7 +380,7 @@ In the CI run named under Results (extracted core, array, write driver and mux, 
 | the logic's share at tt (uW) | 0.0447 | 0.0437 | 0.0292 | |
 | counts read wrong, five corners | 0 | 0 | 0 (with the wake) | 0 |
 | INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0011 | 0.25 |
-| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.057 | 0.072 | 2 |
+| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.057, ADC capacitor starting from the previous count | 0.072 | 2 |
 | phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.3 | 55 |
 | phase margin, mux and pin, least (deg) | 75.5 | 78.9 | 81.8 | 55 |
 | phase margin, reset phase, least (deg) | 66.9 | 70.9 | 74.2 | 55 |
@@ -455,9 +461,9 @@ logic-only deck of the powerdown and lowrate benches, which measures steady curr
 operating point with RST_N low. IBIAS comes from a PMOS mirror (`benches/bias_source.sp`) whose reference leg sits
 on a supply of its own and whose reference current is a parameter (250 nA, or 125 and 62.5 nA in the lowrate and
 model benches), so IBIAS can never rise above VDD, and VCM comes through 10 kOhm. VCM,
-IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling switch opens 0.1 us before EVAL
-falls and ACT falls 0.5 us after EVAL, so the held value never sees the release of the reset switch or of the
-plates.
+IBIAS and the mirror's gate line carry 1 pF of decoupling each. The ADC's sampling switch closes at t0 onto the
+previous evaluation's sample and opens 0.1 us before EVAL falls, and ACT falls 0.5 us after EVAL, so the held value
+never sees the release of the reset switch or of the plates.
 
 Every transient bench sets gmin to 1e-15 and uses no rshunt (`benches/transient.inc`). A conductance to ground on
 the column line or on the inner node of any cap_cmim on it leaks charge out of the virtual ground: the column bench

@@ -10,8 +10,9 @@ The amplifier's nulling resistor is an sg13_lv_pmos in triode whose gate comes f
 so Rz follows 1/gm2 and the compensation zero stays on the second pole at every corner. A test mode lets a
 production tester write known weights, fire a test-injection unit and read the output and the bias nodes at a
 tester pin, with no classifier running. PD puts the column to sleep between classifier frames with its weights
-kept, and because the replica holds Rz·gm2 at any bias, the column also runs at IBIAS/2 at 100 kHz and at IBIAS/4 at
-25 kHz for a quarter of the power.
+kept, and because the replica holds Rz·gm2 at any bias, the column also runs at IBIAS/2 at 100 kHz, with every count
+read right at the hold but not settled to 2 mV by t0 + 2 us at every corner, and at IBIAS/4 at 25 kHz for a quarter
+of the power.
 
 ## Ports
 
@@ -40,6 +41,7 @@ One evaluation takes 10 us. EVAL is high for 8 us and the activations arrive 0.5
 | EVAL rises | 0 | the reset switch across Cf opens at once |
 | ACT[15:0] valid (t0) | 0.5 us | plates of active rows rise, VOUT steps down |
 | VOUT settled to 2 mV | t0 + 2 us | |
+| ADC tracks | t0 to 7.9 us | the 1 pF capacitor must be on VOUT from t0 until it holds; a window that opens late fails, because the amplifier must then slew the capacitor from its previous sample |
 | ADC holds | 7.9 us | 0.1 us before EVAL falls |
 | EVAL falls | 8.0 us | the reset switch closes a gate delay later |
 | ACT[15:0] fall | 8.5 us | never before the ADC has held |
@@ -71,9 +73,11 @@ real-number model loses an evaluation whose t0 comes before its wake time; on th
 
 ### Bias-scaled rates
 
-With IBIAS at 125 nA the column keeps the 100 kHz timing above. With IBIAS at 62.5 nA every interval is stretched
-by four: a 40 us cycle (25 kHz), EVAL high for 32 us, ACT valid 2 us after EVAL rises until 2 us after it falls,
-the ADC holding 0.4 us before EVAL falls, and VOUT settled to 2 mV 8 us after t0.
+With IBIAS at 125 nA the column keeps the 100 kHz evaluation rate and reads every count right at the hold, but VOUT
+fails the 2 mV settling band at t0 + 2 us at some corners of the supply and temperature range, so the
+specification's settling row holds at the full IBIAS only. With IBIAS at 62.5 nA every interval is stretched by four:
+a 40 us cycle (25 kHz), EVAL high for 32 us, ACT valid 2 us after EVAL rises until 2 us after it falls, the ADC
+tracking from t0 and holding 0.4 us before EVAL falls, and VOUT settled to 2 mV 8 us after t0.
 
 ## Operating conditions
 
@@ -181,7 +185,7 @@ settling from the extracted core and array, Rz·gm2 from the schematic).
 | the logic's share at tt (uW) | 0.0447 | 0.0437 | 0.0292 | |
 | counts read wrong, five corners | 0 | 0 | 0 (with the wake) | 0 |
 | INL, worst corner (LSB) | 0.0011 | 0.0010 | 0.0011 | 0.25 |
-| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.057 | 0.072 | 2 |
+| settling 2, 2 and 8 us after t0, worst corner (mV) | 0.016 | 0.057, ADC capacitor starting from the previous count | 0.072 | 2 |
 | phase margin, ADC load, least (deg) | 77.8 | 80.9 | 83.3 | 55 |
 | phase margin, mux and pin, least (deg) | 75.5 | 78.9 | 81.8 | 55 |
 | phase margin, reset phase, least (deg) | 66.9 | 70.9 | 74.2 | 55 |
