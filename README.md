@@ -359,18 +359,16 @@ and reads the logic's current asleep beside the array and the core (20.8 nA at t
 
 ### Bias-scaled rates
 
-The replica keeps Rz at a fixed multiple of 1/gm2, so the column runs at a lower bias with no change to the circuit.
-At IBIAS/4 its evaluation timing is stretched by four. With IBIAS at 125 nA the column keeps the 100 kHz evaluation
-rate and reads every count right at the hold, but VOUT fails the 2 mV settling band at t0 + 2 us at some corners of
-the supply and temperature range, so the specification's settling row holds at the full IBIAS only. The bench's bias
-source takes its reference current as a parameter. The lowrate bench runs the count sweep (all ones written, counts
-0 to 16) at IBIAS/4 with every interval of the timing stretched by four (25 kHz: EVAL high 32 us, ACT 2 us after
-EVAL rises, the hold 0.4 us before EVAL falls, settling judged 8 us after t0) with one sleep and a wake evaluation
-40 us after PD falls, and the same sweep at IBIAS/2 at the 100 kHz timing. The loop bench repeats its three loops at
-IBIAS/2 and IBIAS/4 on the extracted core, the ota bench prints Rz·gm2 at each bias on the schematic (the extracted
-core's devices can't be named), and the noise bench repeats its estimate at IBIAS/4. Power counts the logic at its
-rate from the same logic-only deck. In each sweep the ADC's capacitor starts from the previous count, one count
-away, so the IBIAS/2 settling figure below holds for that start only.
+The replica keeps Rz at a fixed multiple of 1/gm2, so the column runs at a lower bias with no change to the circuit:
+at IBIAS/4 with its evaluation timing stretched by four, and at IBIAS/2 at 100 kHz, where it reads every count right
+at the hold but the settling row holds at the full IBIAS only (Tansum column datasheet, section Bias-scaled rates).
+The bench's bias source takes its reference current as a parameter. The lowrate bench runs the count sweep (all ones
+written, counts 0 to 16) at IBIAS/4 with every interval of the timing stretched by four (25 kHz: EVAL high 32 us,
+ACT 2 us after EVAL rises, the hold 0.4 us before EVAL falls, settling judged 8 us after t0) with one sleep and a
+wake evaluation 40 us after PD falls, and the same sweep at IBIAS/2 at the 100 kHz timing. The loop bench repeats
+its three loops at IBIAS/2 and IBIAS/4 on the extracted core, the ota bench prints Rz·gm2 at each bias on the
+schematic (the extracted core's devices can't be named), and the noise bench repeats its estimate at IBIAS/4. Power
+counts the logic at its rate from the same logic-only deck.
 In the CI run named under Results (extracted core, array, write driver and mux, Rz·gm2 from the schematic):
 
 | | IBIAS, 100 kHz | IBIAS/2, 100 kHz | IBIAS/4, 25 kHz | limit |
